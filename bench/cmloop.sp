@@ -1,0 +1,267 @@
+* common-mode loop gains of the OTA and the servo
+* ==============================================================================
+* cmloop.sp  common-mode loop gains, switches in one phase
+* ==============================================================================
+* The OTA is built here from its leaf cells, wired as in ota.sp, so that its
+* two common-mode loops can be opened: the first-stage CMFB at its sense
+* inputs, and the output CMFB at CMC. The servo is a copy of its cell with
+* the gates of its two sets of common-mode sinks taken out to pins: the
+* output CMFB at vcmc, and the integrating-node CMFB at vxc. Each break uses
+* Middlebrook's double injection, T = (Tv Ti - 1)/(Tv + Ti + 2), driven in
+* common mode.
+
+* ------------------------------------------------------------------------------
+* Supplies, references, static clocks
+* ------------------------------------------------------------------------------
+
+vdd   VDD 0 {vdd}
+vcm   VCM 0 {vdd/2}
+vhi   HI  0 {vdd}
+vlo   LO  0 0
+
+* ------------------------------------------------------------------------------
+* Amplifier in its feedback network
+* ------------------------------------------------------------------------------
+
+rsp   VCM INP 5k
+rsn   VCM INN 5k
+
+* chop_in straight
+xbias    VDD 0 NB PB VG bias
+xchop_in VDD 0 INP INN CIP CIN HI LO LO HI LO HI chop_in
+xcaps    CIP CIN FBP FBN DSP DSN GP GN 0 cap_array
+xpseudo  VDD 0 GP GN VG OUTP OUTN LO HI pseudo_res
+xchop_fb VDD 0 OUTN OUTP FBP FBN HI LO chopper
+
+* OTA, P1 held high
+xpair    VDD 0 GP GN SP SN X1P X1N            ota_pair
+xstage1  VDD 0 NB PB SP SN S1P S1N            ota_stage1
+xchop_dm VDD 0 X1P X1N X2P X2N HI LO          chopper
+xstage2  VDD 0 NB PB X2P X2N OUTP OUTN CMCS   ota_stage2
+xcmfb    VDD 0 NB PB OUTP OUTN VCM CMCF HI LO LO HI  cmfb
+
+* servo enabled, chop_srv straight
+xservo    VDD 0 NB PB OUTP OUTN VCM HI LO SOP SON CMR CMF XCR XCF servo_open
+xchop_srv VDD 0 SOP SON DSP DSN HI LO chopper
+
+* DC paths for .op only: 10 Mohm to VG defines the summing nodes against
+* the MIM series resistance, and 100 Gohm across each Cfb closes the
+* differential loop at DC. With the servo in place Newton fails and the op
+* comes from a 5 ms transient, so the summing nodes get 10 Mohm in place of
+* 1 Gohm to settle within it (their pole, near 2 kHz, sits outside every
+* common-mode loop). 1 Tohm across each Cdsl closes the
+* servo loop at DC too, so the integrator holds the output offset at zero
+* instead of railing. It is that high because Cdsl sits at VCM, and 10 Gohm
+* pulled the summing nodes 15 mV off VG.
+rdc_p GP  VG 10meg
+rdc_n GN  VG 10meg
+rfb_p FBP GP 100g
+rfb_n FBN GN 100g
+rds_p DSP GP 1t
+rds_n DSN GN 1t
+
+cl_p  OUTP 0 2p
+cl_n  OUTN 0 2p
+
+* ------------------------------------------------------------------------------
+* Loop breaks
+* ------------------------------------------------------------------------------
+
+* first-stage CMFB, at its sense inputs
+vra_p AXP X1P 0
+via_p AYP AXP 0 ac 0
+vfa_p AYP S1P 0
+iia_p 0   AYP 0 ac 0
+vra_n AXN X1N 0
+via_n AYN AXN 0 ac 0
+vfa_n AYN S1N 0
+iia_n 0   AYN 0 ac 0
+
+* output CMFB, at CMC
+vrb   BX  CMCF 0
+vib   BY  BX   0 ac 0
+vfb   BY  CMCS 0
+iib   0   BY   0 ac 0
+
+* servo output CMFB, at vcmc
+vrc   CX  CMR  0
+vic   CY  CX   0 ac 0
+vfc   CY  CMF  0
+iic   0   CY   0 ac 0
+
+* servo integrating-node CMFB, at vxc
+vrd   DX  XCR  0
+vid   DY  DX   0 ac 0
+vfd   DY  XCF  0
+iid   0   DY   0 ac 0
+
+* ------------------------------------------------------------------------------
+* Servo with its common-mode loops opened
+* ------------------------------------------------------------------------------
+
+* scripts/servo.py writes this copy of the cell beside analog/servo.sp, with
+* the sink gates xcmksop_*/xcmkson_* on vcmg in place of vcmc and xkp_*/xkn_*
+* on vxg in place of vxc.
+.include bench/servo_open.inc
+
+* ------------------------------------------------------------------------------
+* Measurement
+* ------------------------------------------------------------------------------
+
+* The servo loops run in pA and nA, so their sweep starts at 1 mHz. A loop
+* counts as measured only when its gain starts above 0 dB with negative
+* feedback and ends below 0 dB inside the sweep. A loop with no crossover,
+* or one still above 0 dB at 100 MHz, withholds pm_deg, because a
+* common-mode loop below unity gain holds nothing. The margin is taken at
+* every crossing and the worst one is kept.
+.control
+set num_threads=1
+
+* Newton and both steppings fail once the servo is in place, so the op is
+* taken from a 5 ms transient alone. The integrating-node level is still
+* creeping there (its sinks carry pA), and that loop's crossover falls as
+* the op settles: 65 kHz after 0.5 ms, 44 Hz after 5 ms at tt.
+optran 0 0 0 1u 5m 0
+save v(GP) v(GN) v(VG) v(OUTP) v(OUTN) v(VCM) v(SOP) v(SON)
++ v(xservo.xp) v(xservo.xn) v(xservo.vx)
++ v(AXP) v(AXN) v(AYP) v(AYN) v(BX) v(BY) v(CX) v(CY) v(DX) v(DY)
++ i(vra_p) i(vra_n) i(vfa_p) i(vfa_n) i(vrb) i(vfb) i(vrc) i(vfc) i(vrd) i(vfd)
+
+op
+let vocm = (v(OUTP) + v(OUTN))/2 - v(VCM)
+let vodm = v(OUTP) - v(OUTN)
+let vgcm = (v(GP) + v(GN))/2 - v(VG)
+let socm = (v(SOP) + v(SON))/2 - v(VCM)
+let sodm = v(SOP) - v(SON)
+let xpl  = v(xservo.xp)
+let xnl  = v(xservo.xn)
+let vxl  = v(xservo.vx)
+set sane = 0
+if (abs(vocm) lt 0.02) and (abs(vodm) lt 0.02) and (abs(vgcm) lt 0.02)
+  set sane = 1
+end
+echo "info: output cm error $&vocm V, differential $&vodm V"
+echo "info: servo output cm error $&socm V, differential $&sodm V"
+echo "info: summing nodes $&vgcm V from VG"
+echo "info: integrating nodes xp $&xpl V, xn $&xnl V, vx $&vxl V"
+
+* ------------------------------------------------------------------------------
+* Loop gains
+* ------------------------------------------------------------------------------
+
+set names = ( first-stage output servo-output servo-integrator )
+set measured = 1
+set pmin = 1000
+foreach loop 1 2 3 4
+
+  * voltage injection, then current injection
+  if $loop eq 1
+    alter @via_p[acmag] = 1
+    alter @via_n[acmag] = 1
+    ac dec 20 1 100meg
+    let tv = -(v(AXP) + v(AXN))/(v(AYP) + v(AYN))
+    set pv = $curplot
+    alter @via_p[acmag] = 0
+    alter @via_n[acmag] = 0
+    alter @iia_p[acmag] = 1
+    alter @iia_n[acmag] = 1
+    ac dec 20 1 100meg
+    let ti = (i(vra_p) + i(vra_n))/(i(vfa_p) + i(vfa_n))
+    alter @iia_p[acmag] = 0
+    alter @iia_n[acmag] = 0
+  end
+  if $loop eq 2
+    alter @vib[acmag] = 1
+    ac dec 20 1 100meg
+    let tv = -v(BX)/v(BY)
+    set pv = $curplot
+    alter @vib[acmag] = 0
+    alter @iib[acmag] = 1
+    ac dec 20 1 100meg
+    let ti = i(vrb)/i(vfb)
+    alter @iib[acmag] = 0
+  end
+  if $loop eq 3
+    alter @vic[acmag] = 1
+    ac dec 20 1m 100meg
+    let tv = -v(CX)/v(CY)
+    set pv = $curplot
+    alter @vic[acmag] = 0
+    alter @iic[acmag] = 1
+    ac dec 20 1m 100meg
+    let ti = i(vrc)/i(vfc)
+    alter @iic[acmag] = 0
+  end
+  if $loop eq 4
+    alter @vid[acmag] = 1
+    ac dec 20 1m 100meg
+    let tv = -v(DX)/v(DY)
+    set pv = $curplot
+    alter @vid[acmag] = 0
+    alter @iid[acmag] = 1
+    ac dec 20 1m 100meg
+    let ti = i(vrd)/i(vfd)
+    alter @iid[acmag] = 0
+  end
+  let tl  = ({$pv}.tv*ti - 1)/({$pv}.tv + ti + 2)
+
+  * phase referred to the low end of the sweep
+  let tdb = db(tl)
+  let tph = 180/pi*cph(tl)
+  let tph = tph - 360*floor((tph[0] + 180)/360)
+  let fr  = real(frequency)
+  let nf  = length(fr) - 1
+  let low = tdb[0]
+  let top = tdb[nf]
+  let ph0 = tph[0]
+
+  * every 0 dB crossing, worst margin kept
+  let nc  = 0
+  let pmw = 1000
+  let fcw = 0
+  let k   = 0
+  while k lt nf
+    if ((tdb[k] ge 0) and (tdb[k+1] lt 0)) or ((tdb[k] lt 0) and (tdb[k+1] ge 0))
+      let x   = tdb[k]/(tdb[k] - tdb[k+1])
+      let fx  = exp(ln(fr[k]) + x*(ln(fr[k+1]) - ln(fr[k])))
+      let pmx = 180 + tph[k] + x*(tph[k+1] - tph[k])
+      let nc  = nc + 1
+      if pmx lt pmw
+        let pmw = pmx
+        let fcw = fx
+      end
+    end
+    let k = k + 1
+  end
+
+  set name = $names[$loop]
+  set ok = 1
+  if (low le 0) or (abs(ph0) ge 90)
+    set ok = 0
+    echo "info: $name CM loop starts at $&low dB, phase $&ph0 deg, so it has no negative-feedback gain at the low end and counts as unmeasured"
+  end
+  if top ge 0
+    set ok = 0
+    echo "info: $name CM loop is still at $&top dB at the top of the sweep and counts as unmeasured"
+  end
+  if nc eq 0
+    set ok = 0
+    echo "info: $name CM loop gain never crosses 0 dB (from $&low to $&top dB) and counts as unmeasured"
+  end
+  if $ok eq 1
+    set pmv = "$&pmw"
+    echo "info: $name CM loop crossover $&fcw Hz, margin $&pmw deg, $&nc crossing(s), low-end gain $&low dB"
+    if $pmv lt $pmin
+      set pmin = $pmv
+    end
+  else
+    set measured = 0
+  end
+end
+
+if ($sane eq 1) and ($measured eq 1)
+  echo "pm_deg = $pmin"
+end
+.endc
+
+.end

@@ -1,0 +1,53 @@
+* mismatch testbench of the whole amplifier
+* ==============================================================================
+* mismatch.sp  input offset and chopping ripple, servo held off
+* ==============================================================================
+
+.include analog/ota.sp
+.include analog/ccia.sp
+
+.param vcm  = {vdd/2}
+.param eoff = 0
+
+* ------------------------------------------------------------------------------
+* Supplies and references
+* ------------------------------------------------------------------------------
+vdd    VDD 0 {vdd}
+vss    VSS 0 0
+vvcm   VCM 0 {vcm}
+vrst   RST_N 0 {vdd}
+vservo SERVO_ON 0 0
+
+* ------------------------------------------------------------------------------
+* Electrodes at VCM and clock
+* ------------------------------------------------------------------------------
+rep  VCM INP 5k
+ren  VCM INN 5k
+
+* pad, ESD and routing capacitance of each input pin
+cpadp INP 0 1p
+cpadn INN 0 1p
+
+vclk CLKS 0 pulse(0 {vdd} 2.5u 5n 5n 4.995u 10u)
+rclk CLKS CLK 1k
+
+* ------------------------------------------------------------------------------
+* Amplifier and loads
+* ------------------------------------------------------------------------------
+xdut VDD VSS INP INN VCM CLK SERVO_ON RST_N OUTP OUTN ccia
+coutp OUTP 0 2p
+coutn OUTN 0 2p
+
+.include bench/clock_state.inc
+.include bench/preset.inc
+
+
+.control
+set wr_singlescale
+set wr_vecnames
+save outp outn
+tran 100n 0.4m 0 250n
+wrdata mismatch.txt v(outp) v(outn)
+.endc
+
+.end

@@ -1,0 +1,82 @@
+* noise testbench of the amplifier
+* ==============================================================================
+* noise.sp  input-referred noise estimate, choppers in one phase
+* ==============================================================================
+* The amplifier is built here from its cells, wired as in ccia.sp, with the
+* clock-derived controls held static: choppers straight, CMFB in P1, reset
+* released and the servo running. A static CLK leaves the clockgen
+* flip-flops bistable, and the operating point settles them in reset.
+
+.include analog/ota.sp
+
+.param vcm = {vdd/2}
+
+* ------------------------------------------------------------------------------
+* Supplies, references, static controls
+* ------------------------------------------------------------------------------
+vdd   VDD 0 {vdd}
+vcm   VCM 0 {vcm}
+vhi   HI  0 {vdd}
+vlo   LO  0 0
+
+* ------------------------------------------------------------------------------
+* Electrodes
+* ------------------------------------------------------------------------------
+* The electrodes are the source's noise, so they are noiseless for the
+* amplifier's own figure and noisy for the second run.
+vep  EP 0 dc {vcm} ac 1
+rep  EP INP 5k noisy=0
+ren  VCM INN 5k noisy=0
+
+* ------------------------------------------------------------------------------
+* Amplifier
+* ------------------------------------------------------------------------------
+xbias     VDD 0 NB PB VG bias
+xchop_in  VDD 0 INP INN CIP CIN HI LO LO HI LO HI chop_in
+xcaps     CIP CIN FBP FBN DSP DSN GP GN 0 cap_array
+xpseudo   VDD 0 GP GN VG OUTP OUTN LO HI pseudo_res
+xota      VDD 0 NB PB GP GN OUTP OUTN VCM HI LO HI LO LO HI ota
+xchop_fb  VDD 0 OUTN OUTP FBP FBN HI LO chopper
+xservo    VDD 0 NB PB OUTP OUTN VCM HI LO SOP SON servo
+xchop_srv VDD 0 SOP SON DSP DSN HI LO chopper
+
+coutp OUTP 0 2p
+coutn OUTN 0 2p
+
+* ------------------------------------------------------------------------------
+* DC paths for the operating point
+* ------------------------------------------------------------------------------
+* The summing nodes meet over 2000 S of MIM series resistance against the
+* pseudo-resistors' 0.2 pS, so .op is singular there, and Cfb and Cdsl pass
+* no DC, so the OTA and the servo would have no DC loop. 1 Gohm to VG and
+* 100 Gohm across each Cfb and Cdsl give them one. They are noiseless and
+* their corners lie below 20 Hz, far under the chopping frequency.
+rdc_p  GP  VG 1g   noisy=0
+rdc_n  GN  VG 1g   noisy=0
+rfb_p  FBP GP 100g noisy=0
+rfb_n  FBN GN 100g noisy=0
+rdsl_p DSP GP 100g noisy=0
+rdsl_n DSN GN 100g noisy=0
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let common = (v(outp) + v(outn))/2 - v(vcm)
+let difference = v(outp) - v(outn)
+if abs(common) < 0.02 and abs(difference) < 0.02
+  noise v(outp,outn) vep dec 20 1 300k
+  setplot noise1
+  wrdata noise.txt inoise_spectrum
+  setplot op1
+  alter rep noisy = 1
+  alter ren noisy = 1
+  noise v(outp,outn) vep dec 20 1 300k
+  setplot noise3
+  wrdata noise_source.txt inoise_spectrum
+else
+  echo "info: operating point out of range, common $&common V, difference $&difference V"
+end
+.endc
+
+.end

@@ -1,0 +1,165 @@
+.. ============================================================================
+.. design_review.rst  findings against the amplifier plan
+.. ============================================================================
+
+=======================
+lieu-chop design review
+=======================
+
+1. Findings
+===========
+
+The plan was reviewed before any circuit existed, and each finding below was
+worked as a concrete failing case. The table gives the case, its severity, the
+fix taken into the design, and the run that covers it. No limit of the
+specification was eased for any of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A 5 pS Gm into a bare 40 pF node cannot supply the 83 nA that the
+       chopped Cdsl draws at 50 mV of electrode offset, so the preset servo
+       state decays within about 120 us and the output rails.
+     - serious
+     - The Gm feeds an OTA-C (Miller) integrator whose low-impedance outputs
+       drive chop_srv and Cdsl.
+     - ``bench/servo.sp`` drift with chop_srv and Cdsl at +-50 mV; the
+       ``function_typical`` and ``thd`` rows over the 3 ms tone run.
+   * - R2
+     - Leakage of a reset switch on the integrating node and slew of a pA
+       Gm swamp the servo, and a 3 ms preset run cannot show it.
+     - serious
+     - Only gates and MIM plates touch the integrating node, the reset is a
+       T-switch, and the Gm is degenerated and linear over +-0.3 V.
+     - ``bench/servo.sp`` at each corner now; the model's servo rows later.
+   * - R3
+     - With fc = 3.2 kHz the loop alone loses 0.41 dB at 1 kHz, so the gain
+       reaches 39.3 dB at ss_cold.
+     - serious
+     - fc of at least 4.1 kHz at ss_cold, and Cin centred at 102 units.
+     - ``loop`` prints ``fc_hz`` beside ``pm_deg``; the gain rows.
+   * - R4
+     - gm1/Cc spreads from 0.68 to 1.64 of typical over corners, and with
+       a 1.5 mV offset the ripple reaches 69 mVpp at ff_hot.
+     - serious
+     - Input devices of about 100 um2, and gm1/Cc centred at 5.2e6 1/s.
+     - The ``ripple`` row; the ff_hot ripple run with the corners.
+   * - R5
+     - The switched-capacitor CMFB node touches only capacitors and gates,
+       so ``.op`` puts the outputs at a rail and every linear bench
+       linearises a saturated OTA.
+     - serious
+     - Pseudo-resistor sense paths define the CMFB node at DC, and every
+       linear bench prints only with its operating point in range.
+     - The guard in ``loop``, ``cmloop`` and ``noise``; a recorded
+       ``cmloop`` run with the DC path removed.
+   * - R6
+     - Cin and Cfb pass no DC, so after power-up GP and GN keep a baseband
+       difference that acts as OTA offset for about a second.
+     - serious
+     - RST_N switches GP and GN to VG and OUTP to OUTN, released on a
+       chopping edge. Benches preset the charges by ``.ic``.
+     - The presets of ``tone`` and ``mismatch``; a recorded reset-release
+       run.
+   * - R7
+     - The mismatch rows seemed to run at every corner, at four times the
+       CPU time.
+     - none
+     - No change, because rows with samples run at typical only. The
+       mismatch run is cut to 0.6 ms anyway.
+     - ``offset`` and ``ripple`` rows.
+   * - R8
+     - The noise budget left out the input switches and the electrodes.
+     - minor
+     - chop_in Ron of at most 5 kohm is budgeted, and the electrodes are
+       noiseless for the row and noisy for a second figure.
+     - ``noise`` prints ``vn_uvrms`` and ``vn_total_uvrms``.
+   * - R9
+     - With CLK stopped at power-up, a reset synchronised to CLK never
+       reaches the servo enable.
+     - minor
+     - Reset and servo-off are asserted asynchronously and released on a
+       CLK edge.
+     - ``bench/clockgen.sp`` with CLK stopped; the logic's reset test
+       later.
+   * - R10
+     - With VG at 0.54 V the first stage's top tail keeps only 0.1 V at
+       ss_cold and 1.08 V.
+     - minor
+     - VG is its own bias near 0.45 V.
+     - Every row at ss_cold.
+   * - R11
+     - The servo OTA's output noise and the second stage's 1/f noise reach
+       the input at baseband, outside the chopped estimate.
+     - serious
+     - First-stage gain of at least 46 dB and large PMOS inputs in the
+       servo OTA.
+     - ``noise`` prints the servo's and the second stage's baseband
+       contributions.
+
+2. Second review
+================
+
+A second reading of the plan and the specification gave four more cases.
+Each was taken to the shortest simulation that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With 50 mV of electrode offset and chop_in still chopping during
+       reset, the release freezes one phase's charge on Cin. GP - GN then
+       alternates between 0 and 85 mV, a 42 mV baseband term that the
+       servo cannot remove and that saturates the OTA for seconds.
+     - serious
+     - While HOLD is high, chop_in opens all four switches and shorts the
+       Cin input plates. HOLD is released on the CLK falling edge after
+       RST, so GP and GN are released first.
+     - ``release`` testbench and the project row ``reset_release``
+       (baseband GP - GN at most 100 uV, either sign of offset, no
+       ``.ic`` on GP or GN).
+   * - S2
+     - Nothing holds the common mode of the servo's integrating nodes. A
+       0.15 pA imbalance of the Gm output currents into 40 pF drifts both
+       nodes by about 4 mV/s, until the Gm or the OTA input pair leaves
+       its range.
+     - serious
+     - A second common-mode loop in the servo senses the integrating nodes
+       and steers the Gm's output sinks.
+     - ``cmloop`` breaks both servo common-mode loops beside the OTA's and
+       prints the smallest margin of all four. The integrating nodes sit at
+       0.390 V at tt and 0.398 V at ss_hot in its operating point.
+   * - S3
+     - A servo wired with positive feedback passes every row, because
+       ``tone`` presets the integrator and lasts milliseconds.
+     - serious
+     - A whole-amplifier run imposes an output offset of each sign and
+       measures which way the servo moves.
+     - ``polarity`` testbench and the project row ``servo_polarity``. The
+       planted fault ``swapped_servo_inputs`` (OUTP and OUTN swapped at the
+       servo's inputs) must fail it.
+   * - S4
+     - The mismatch run starts GP and GN at VG and lasts well under a
+       millisecond, so a leakage difference between the summing nodes,
+       which settles through the pseudo-resistors over seconds, never
+       shows as offset or ripple.
+     - serious
+     - Not fixed yet. The input pairs' gate tunnelling current (about
+       20 pA per NMOS and 6 pA per PMOS gate at typical) is far larger than
+       the junction leakage that the pseudo-resistors were sized for, so a
+       lower pseudo-resistance, still far above 1/(2 pi fch Cfb), is
+       needed. It is listed in ``signoff/pending``.
+     - Open.

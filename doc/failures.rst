@@ -1,0 +1,122 @@
+.. ============================================================================
+.. failures.rst  design failures met and their fixes
+.. ============================================================================
+
+=========================
+lieu-chop design failures
+=========================
+
+1. Failures
+===========
+
+Each failure below was seen in a simulation of the first cut. The cause and
+the fix are given, and the fix is in the netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 42 42
+
+   * - Block
+     - Failure and cause
+     - Fix
+   * - bias
+     - The first start-up circuit (three PMOS diodes against a unit NMOS on
+       NB) never started on a 1 ms ramp at ss_cold. NB stayed at 53 mV and
+       the reference at 0.07 nA, because the diode chain's leakage lost to
+       the pull-down's leakage.
+     - A chain of twelve 0.15u/10u PMOS devices gated by NB holds the
+       start-up node high in the dead state.
+   * - bias
+     - VG was planned as I x R alone, a pure resistor ratio, but the NB
+       diode sits in moderate inversion. VG came out at 0.36 V at ss_cold
+       and 0.58 V at ff_hot, too low for the first stage's bottom tail.
+     - VG is one NMOS diode plus rhigh segments, which holds 0.43 to 0.48 V
+       over the corners.
+   * - clockgen bench
+     - "Timestep too small" at an RST_N edge at ss_cold with a 20 ns step
+       limit.
+     - The clock testbench runs with a 5 ns step limit.
+   * - clockgen bench
+     - ngspice echoes each ``meas`` of a control section as
+       ``name = value``, which sign-off would judge as figures.
+     - Every such ``meas`` is sent to /dev/null.
+   * - ota_pair
+     - A 50 um PMOS drawn as one finger, beyond the model's 10 um per
+       finger, gave a Vgs of 0.466 V instead of 0.317 V.
+     - The device is drawn as five fingers.
+   * - ota_stage1
+     - With only a quarter of the top tail under the continuous-time CMFB,
+       X1P and X1N sat 35 mV from the replica level.
+     - Two thirds of the tail current is controlled (8 of 12 units), which
+       brings the error to 6 mV.
+   * - ota_stage2
+     - Cc of 8.7 pF gave fc of 3.79 kHz at ss_cold, below 4.1 kHz.
+     - Cc is 8.0 pF per side.
+   * - loop, cmloop
+     - ``.op`` was numerically singular at GP and GN, where over 2000 S of
+       MIM series resistance meets 0.2 pS of pseudo-resistor, and the
+       open-loop OTA parked its outputs wherever the solver tolerance put
+       them.
+     - The linear testbenches add 1 Gohm from GP and GN to VG and 100 Gohm
+       across each Cfb for the operating point only. Both corners lie
+       below 20 Hz, far under the loop crossover.
+   * - cmfb
+     - Pseudo-resistors alone cannot hold the VCM to PB level shift at
+       zero current, so the output common mode had no DC value.
+     - A weak two-pair transconductor (62 nA) compares each output with VCM
+       and integrates on CMC. The budget's "no static current" is missed by
+       that amount.
+   * - pseudo_res
+     - With the wells at VG, the first device's junction alone set 88 Gohm
+       at ff_hot, whatever the number of devices in series.
+     - Each device's well is tied to its GP-side end, which gives 125 Gohm.
+   * - servo
+     - Each chopping edge swapped Cdsl faster than the integrator OTA could
+       answer, and SOP - SON jumped by about 0.5 V.
+     - A 4 pF reservoir capacitor between SOP and SON.
+   * - servo
+     - DIBL across a 0.7 V drain difference raised the copied current of
+       the OTA's NMOS-to-PMOS mirror by 1.5 times.
+     - The mirror is cascoded at the vx level.
+   * - servo
+     - A long-channel NMOS pA sink still drew about 15 pA at Vgs = 0,
+       because of its low threshold.
+     - Its source sits at a 0.18 V node, so its gate can go below it.
+   * - servo
+     - An R-2R ladder ending at a voltage node looked like about 1 Mohm to
+       ground at the integrating node.
+     - Every ladder termination is a saturated drain, so the ladder's end
+       is a current-source output.
+   * - servo, cmloop
+     - With the servo in place, Newton, gmin stepping and source stepping
+       all failed at the operating point, and ngspice's 10 us transient
+       fallback left the summing nodes 130 to 160 mV above VG and gave a
+       25 degree margin at 255 kHz for the integrator loop.
+     - ``cmloop`` takes its operating point from a 5 ms transient, and its
+       summing-node stand-in to VG is 10 Mohm, so those nodes settle in
+       that time. 1 Tohm across each Cdsl gives the servo loop its DC path.
+   * - whole amplifier
+     - Whole-amplifier transients stopped with "timestep too small" at
+       chopping edges, about 2 ns into the CLK edge where clockgen switches
+       the chop_in gates in about 0.2 ns. The stop came at the same instant
+       with trapezoidal integration and any iteration limit, and gear
+       integration at the default limit of 10 iterations stopped at other
+       edges.
+     - Gear integration with a transient iteration limit of 100 in the
+       configuration's ``[spice]`` options, and 1 pF of pad and ESD
+       capacitance on each input pin in the whole-amplifier testbenches.
+   * - noise
+     - With CLK static, the operating point settled the clockgen
+       flip-flops in reset, so GP and GN sat on VG, the outputs were
+       shorted, and the gain from the electrodes was -114 dB. The guard
+       passed, because the shorted outputs have no differential voltage,
+       and the bench printed 22 uVrms.
+     - ``noise`` is built from the cells with the clock-derived controls
+       held static in the released state.
+   * - tone
+     - With the servo preset to SOP - SON = -10 eoff, 50 mV of electrode
+       offset left 0.6 V of output offset. Cin/Cdsl is 10.2, and the servo
+       outputs droop after each chopping edge while they recharge Cdsl, so
+       they deliver less charge than their settled level.
+     - ``tone`` searches the preset with two short runs for zero output
+       offset, where the servo itself settles after seconds.

@@ -1,0 +1,181 @@
+# ==============================================================================
+# test_waveform.py  known answers for the waveform measurements
+# ==============================================================================
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import ripple, tone
+from measure.waveform import (MeasurementError, band_rms_uv, chopped_noise_uvrms, floor_density,
+                              harmonics, read_wrdata, ripple_figures, tone_figures, window)
+
+CASES = Path(__file__).parent / "cases"
+
+
+def write_wrdata(path, time, outp, outn, current=-8e-6):
+    rows = "\n".join(f" {t:.12e} {p:.12e} {n:.12e} 1.2 {current:.6e}" for t, p, n in zip(time, outp, outn))
+    path.write_text(" time v(outp) v(outn) v(vdd) i(vdd)\n" + rows + "\n")
+
+
+# ------------------------------------------------------------------------------
+# Tone
+# ------------------------------------------------------------------------------
+
+def test_gain_and_thd_known_answer():
+    time = np.arange(8000) * 2.5e-7
+    output = 0.25 * np.sin(2 * math.pi * 1e3 * time) + 0.25e-3 * np.sin(2 * math.pi * 3e3 * time) + 0.02
+    gain_db, thd_db, _ = tone_figures(time, output, 1e3, 2.5e-3)
+    assert gain_db == pytest.approx(40.0, abs=0.01)
+    assert thd_db == pytest.approx(-60.0, abs=0.05)
+
+
+def test_half_amplitude_reads_six_db_lower():
+    time = np.arange(8000) * 2.5e-7
+    gain_db, _, _ = tone_figures(time, 0.125 * np.sin(2 * math.pi * 1e3 * time), 1e3, 2.5e-3)
+    assert gain_db == pytest.approx(40.0 - 6.02, abs=0.01)
+
+
+def test_inverted_output_shows_in_phase():
+    time = np.arange(8000) * 2.5e-7
+    _, _, upright = tone_figures(time, 0.25 * np.cos(2 * math.pi * 1e3 * time), 1e3, 2.5e-3)
+    _, _, inverted = tone_figures(time, -0.25 * np.cos(2 * math.pi * 1e3 * time), 1e3, 2.5e-3)
+    assert abs(upright) < 0.01
+    assert abs(abs(inverted) - math.pi) < 0.01
+
+
+def test_chopping_ripple_and_drift_do_not_move_the_tone():
+    time = np.arange(8000) * 2.5e-7
+    square = np.sign(np.sin(2 * math.pi * 1e5 * time + 0.1))
+    output = 0.25 * np.sin(2 * math.pi * 1e3 * time) + 0.03 * square + 0.5 * time
+    gain_db, thd_db, _ = tone_figures(time, output, 1e3, 2.5e-3)
+    assert gain_db == pytest.approx(40.0, abs=0.01)
+    assert thd_db < -70
+
+
+def test_fractional_window_is_refused():
+    time = np.arange(7000) * 2.5e-7
+    with pytest.raises(MeasurementError):
+        harmonics(time, np.sin(2 * math.pi * 1e3 * time), 1e3)
+
+
+def test_tone_command_reads_file(tmp_path, capsys):
+    time = np.linspace(0, 1.2e-3, 12001)
+    signal = 0.125 * np.sin(2 * math.pi * 1e3 * time)
+    write_wrdata(tmp_path / "tone.txt", time, 0.6 + signal, 0.6 - signal)
+    assert tone.main(["tone", str(tmp_path / "tone.txt")]) == 0
+    printed = capsys.readouterr().out
+    assert "gain_db = 40.0" in printed
+    assert "power_uw = 9.600" in printed
+
+
+def test_power_drawn_into_the_supply_is_refused(tmp_path):
+    time = np.linspace(0, 1.2e-3, 12001)
+    write_wrdata(tmp_path / "tone.txt", time, 0.6 + 0 * time, 0.6 + 0 * time, current=8e-6)
+    assert tone.main(["tone", str(tmp_path / "tone.txt")]) == 1
+
+
+# ------------------------------------------------------------------------------
+# Ripple and offset
+# ------------------------------------------------------------------------------
+
+def triangle(time, period, peak_to_peak):
+    phase = (time / period) % 1.0
+    return peak_to_peak * (2 * np.abs(phase - 0.5) - 0.5)
+
+
+@pytest.mark.parametrize("offset", [5e-3, -5e-3])
+def test_ripple_and_signed_offset(offset):
+    time = np.linspace(0, 0.6e-3, 60001)
+    output = offset + triangle(time, 10e-6, 30e-3)
+    offset_uv, ripple_mvpp = ripple_figures(time, output, 10e-6, 20, 100.0)
+    assert offset_uv == pytest.approx(offset / 100 * 1e6, abs=0.5)
+    assert ripple_mvpp == pytest.approx(30.0, rel=0.02)
+
+
+def test_ripple_window_too_long_is_refused():
+    time = np.linspace(0, 0.1e-3, 1001)
+    with pytest.raises(MeasurementError):
+        ripple_figures(time, np.zeros_like(time), 10e-6, 20, 100.0)
+
+
+def test_ripple_command_reads_file(tmp_path, capsys):
+    time = np.linspace(0, 0.6e-3, 60001)
+    half = triangle(time, 10e-6, 20e-3) / 2
+    write_wrdata(tmp_path / "mismatch.txt", time, 0.6 + half + 1e-3, 0.6 - half)
+    assert ripple.main(["ripple", str(tmp_path / "mismatch.txt")]) == 0
+    printed = capsys.readouterr().out
+    assert "offset_uv = 10.0" in printed
+    assert "ripple_mvpp = 20.0" in printed or "ripple_mvpp = 19.9" in printed
+
+
+# ------------------------------------------------------------------------------
+# Noise
+# ------------------------------------------------------------------------------
+
+def test_chopped_noise_known_answer():
+    assert chopped_noise_uvrms(24e-9) == pytest.approx(24e-9 * 1.1107 * math.sqrt(999) * 1e6, rel=1e-3)
+
+
+def test_floor_density_takes_the_points_near_the_centre():
+    frequency = np.logspace(0, 6, 121)
+    density = np.where(frequency > 5e4, 30e-9, 300e-9)
+    assert floor_density(frequency, density, 1e5) == pytest.approx(30e-9)
+
+
+def test_band_rms_of_white_noise():
+    frequency = np.linspace(1, 1000, 500)
+    assert band_rms_uv(frequency, np.full_like(frequency, 1e-6)) == pytest.approx(math.sqrt(999), rel=1e-3)
+
+
+def test_negative_density_is_refused():
+    frequency = np.logspace(4, 6, 41)
+    with pytest.raises(MeasurementError):
+        floor_density(frequency, -np.ones_like(frequency), 1e5)
+
+
+# ------------------------------------------------------------------------------
+# Bad input
+# ------------------------------------------------------------------------------
+
+def test_garbled_file_fails():
+    with pytest.raises(MeasurementError):
+        read_wrdata(CASES / "garbled_tone.txt", ["v(outp)", "v(outn)"])
+
+
+def test_missing_column_fails():
+    with pytest.raises(MeasurementError):
+        read_wrdata(CASES / "missing_column.txt", ["v(outp)", "v(outn)"])
+
+
+def test_missing_file_fails_the_commands(tmp_path):
+    assert tone.main(["tone", str(tmp_path / "absent.txt")]) == 1
+    assert ripple.main(["ripple", str(tmp_path / "absent.txt")]) == 1
+
+
+def test_short_waveform_fails_the_window():
+    time = np.linspace(0, 1e-3, 101)
+    with pytest.raises(MeasurementError):
+        window(time, [time], 1e-3, 3e-3)
+
+
+def test_noise_command_reads_both_spectra(tmp_path, capsys):
+    from measure import noise
+    frequency = np.logspace(0, np.log10(3e5), 111)
+    for name, floor in (("noise.txt", 24e-9), ("noise_source.txt", 28e-9)):
+        rows = "\n".join(f" {f:.6e} {floor:.6e}" for f in frequency)
+        (tmp_path / name).write_text(" frequency inoise_spectrum\n" + rows + "\n")
+    assert noise.main(["noise", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    assert f"vn_uvrms = {24e-9 * 1.110721 * math.sqrt(999) * 1e6:.4f}" in printed
+    assert f"vn_total_uvrms = {28e-9 * 1.110721 * math.sqrt(999) * 1e6:.4f}" in printed
+
+
+def test_noise_command_fails_without_the_source_run(tmp_path):
+    from measure import noise
+    frequency = np.logspace(0, 5.5, 111)
+    rows = "\n".join(f" {f:.6e} 2.4e-08" for f in frequency)
+    (tmp_path / "noise.txt").write_text(" frequency inoise_spectrum\n" + rows + "\n")
+    assert noise.main(["noise", str(tmp_path)]) == 1
