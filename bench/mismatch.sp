@@ -46,7 +46,7 @@ coutn OUTN 0 2p
 set wr_singlescale
 set wr_vecnames
 save outp outn
-tran 100n 0.4m 0 250n
+tran 20n 0.4m 0 50n
 wrdata mismatch.txt v(outp) v(outn)
 .endc
 

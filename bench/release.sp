@@ -47,7 +47,7 @@ coutn OUTN 0 2p
 * Mean over ten whole chopping periods, well after the release.
 .control
 save xdut.gp xdut.gn
-tran 100n 200u 0 250n
+tran 20n 200u 0 50n
 let difference = v(xdut.gp) - v(xdut.gn)
 meas tran gpgn avg difference from=100u to=200u > /dev/null
 let gpgn_uv = abs(gpgn)*1e6

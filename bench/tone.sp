@@ -9,7 +9,6 @@
 .param eoff  = 0
 .param ampl  = 5m
 .param ftone = 1k
-.param tone  = 1
 .param vcm   = {vdd/2}
 
 * ------------------------------------------------------------------------------
@@ -25,8 +24,8 @@ vservo SERVO_ON 0 {vdd}
 * Electrodes and clock
 * ------------------------------------------------------------------------------
 * The tone and the offset are split evenly between the two electrodes.
-vep  EP 0 dc {vcm+eoff/2} sin({vcm+eoff/2} {tone*ampl/4} {ftone})
-ven  EN 0 dc {vcm-eoff/2} sin({vcm-eoff/2} {-tone*ampl/4} {ftone})
+vep  EP 0 dc {vcm+eoff/2} sin({vcm+eoff/2} {ampl/4} {ftone})
+ven  EN 0 dc {vcm-eoff/2} sin({vcm-eoff/2} {-ampl/4} {ftone})
 rep  EP INP 5k
 ren  EN INN 5k
 
@@ -47,43 +46,12 @@ coutn OUTN 0 2p
 .include bench/clock_state.inc
 .include bench/preset.inc
 
-
-* ------------------------------------------------------------------------------
-* Servo state search, then the tone
-* ------------------------------------------------------------------------------
-* Two short runs without the tone give the output offset at two servo
-* presets, and the secant sets the preset where the offset is zero. The
-* servo itself settles there, but only after seconds.
+* The measured period starts 0.2 ms after the presets.
 .control
 set wr_singlescale
 set wr_vecnames
 save outp outn vdd vdd#branch
-
-alterparam tone = 0
-alterparam kservo = 10.2
-reset
-tran 100n 100u 0 250n
-let difference = v(outp) - v(outn)
-meas tran offset_a avg difference from=50u to=100u > /dev/null
-
-alterparam kservo = 11.2
-reset
-tran 100n 100u 0 250n
-let difference = v(outp) - v(outn)
-meas tran offset_b avg difference from=50u to=100u > /dev/null
-
-let slope = offset_b - offset_a
-let kfinal = 10.2
-if abs(slope) > 1e-3
-  let kfinal = 10.2 - offset_a/slope
-end
-echo "info: servo preset factor $&kfinal"
-
-* The measured period starts 0.2 ms after the presets.
-alterparam kservo = $&kfinal
-alterparam tone = 1
-reset
-tran 100n 1.2m 0 250n
+tran 20n 1.2m 0 50n
 wrdata tone.txt v(outp) v(outn) v(vdd) i(vdd)
 .endc
 
