@@ -30,15 +30,18 @@ specification was eased for any of them.
      - serious
      - The Gm feeds an OTA-C (Miller) integrator whose low-impedance outputs
        drive chop_srv and Cdsl.
-     - ``bench/servo.sp`` drift with chop_srv and Cdsl at +-50 mV; the
-       ``function_typical`` and ``thd`` rows over the 3 ms tone run.
+     - ``bench/servo.sp`` (drift with chop_srv and Cdsl at +-50 mV), run at
+       tt, ss_cold and ff_hot while designing, and the ``function_typical``
+       and ``thd`` rows over the 1.2 ms tone run.
    * - R2
      - Leakage of a reset switch on the integrating node and slew of a pA
        Gm swamp the servo, and a 3 ms preset run cannot show it.
      - serious
      - Only gates and MIM plates touch the integrating node, the reset is a
        T-switch, and the Gm is degenerated and linear over +-0.3 V.
-     - ``bench/servo.sp`` at each corner now; the model's servo rows later.
+     - ``bench/servo.sp`` at tt, ss_cold and ff_hot while designing. The
+       model's servo rows, which take measured slew and leakage, are not
+       built yet.
    * - R3
      - With fc = 3.2 kHz the loop alone loses 0.41 dB at 1 kHz, so the gain
        reaches 39.3 dB at ss_cold.
@@ -58,16 +61,17 @@ specification was eased for any of them.
      - serious
      - Pseudo-resistor sense paths define the CMFB node at DC, and every
        linear bench prints only with its operating point in range.
-     - The guard in ``loop``, ``cmloop`` and ``noise``; a recorded
-       ``cmloop`` run with the DC path removed.
+     - The guard in ``loop``, ``cmloop`` and ``noise``. A ``cmloop`` run at
+       tt with the DC path removed put the output common mode 43 mV off and
+       printed no figure.
    * - R6
      - Cin and Cfb pass no DC, so after power-up GP and GN keep a baseband
        difference that acts as OTA offset for about a second.
      - serious
      - RST_N switches GP and GN to VG and OUTP to OUTN, released on a
        chopping edge. Benches preset the charges by ``.ic``.
-     - The presets of ``tone`` and ``mismatch``; a recorded reset-release
-       run.
+     - The presets of ``tone`` and ``mismatch``, and the ``release``
+       testbench (row S1 below).
    * - R7
      - The mismatch rows seemed to run at every corner, at four times the
        CPU time.
@@ -87,8 +91,9 @@ specification was eased for any of them.
      - minor
      - Reset and servo-off are asserted asynchronously and released on a
        CLK edge.
-     - ``bench/clockgen.sp`` with CLK stopped; the logic's reset test
-       later.
+     - ``bench/clockgen.sp`` with CLK stopped, run while designing (RST
+       asserts 3.8 ns after RST_N falls). The logic's reset test comes with
+       the logic.
    * - R10
      - With VG at 0.54 V the first stage's top tail keeps only 0.1 V at
        ss_cold and 1.08 V.
@@ -101,8 +106,9 @@ specification was eased for any of them.
      - serious
      - First-stage gain of at least 46 dB and large PMOS inputs in the
        servo OTA.
-     - ``noise`` prints the servo's and the second stage's baseband
-       contributions.
+     - Not yet covered. ``noise`` prints the chopped estimate and the total
+       with the electrodes, but not the servo's and the second stage's
+       baseband contributions, which stand in ``signoff/pending``.
 
 2. Second review
 ================
@@ -148,9 +154,10 @@ Each was taken to the shortest simulation that shows it.
      - serious
      - A whole-amplifier run imposes an output offset of each sign and
        measures which way the servo moves.
-     - ``polarity`` testbench and the project row ``servo_polarity``. The
-       planted fault ``swapped_servo_inputs`` (OUTP and OUTN swapped at the
-       servo's inputs) must fail it.
+     - ``polarity`` testbench and the project row ``servo_polarity``. With
+       OUTP and OUTN swapped at the servo's inputs the figure turns from
+       +0.90 to -1.19 1/s at tt. That patch waits in ``tests/faults`` until
+       the row is confirmed in a complete run.
    * - S4
      - The mismatch run starts GP and GN at VG and lasts well under a
        millisecond, so a leakage difference between the summing nodes,

@@ -27,9 +27,23 @@ that the project sweeps in ngspice at each corner.
 The first cut runs as transistors at the typical corner. The table below
 gives each row of the specification with the figure of the run that made it.
 Every figure is from the schematic netlists, with estimated wire loads, and
-none is from an extracted layout yet.
+none is from an extracted layout or the model yet. A complete sign-off run has
+not finished yet, so no row is closed at every corner.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Corner | Run |
+|---|---|---|---|---|
+| Gain, 50 mV offset (function_typical) | 39 to 41 dB | 39.74 dB at -50 mV; the +50 mV run stops at a chopping edge | tt | tone, signoff run of 2026-12-24 (stopped before its end) |
+| Gain, no offset | 39.5 to 40.5 dB | 39.65 dB | tt | tone, signoff sim at tt, 1.5 ms version of the bench |
+| THD, 50 mV offset | at most -60 dB | -43.5 dB | tt | tone, signoff run of 2026-12-24 |
+| Power | at most 30 uW | 8.3 uW | tt | tone, signoff run of 2026-12-24 |
+| Noise, 1 Hz to 1 kHz (estimate) | at most 2 uVrms | 1.55 uVrms (1.61 with the electrodes) | tt | noise, signoff run of 2026-12-24 |
+| Phase margin | at least 55 deg | 91.0 deg, fc 6.55 kHz | tt | loop, signoff sim at tt |
+| CM phase margin | at least 45 deg | 81.5 deg | tt | cmloop, scratch configuration at tt |
+| Start-up current | at least 10 nA | 336 nA | tt | startup, signoff sim at tt |
+| Start-up time | at most 200 us | 24 us (1 us ramp) | tt | startup, signoff sim at tt |
+| Offset, |mean| + 3 sigma | at most 50 uV | samples from -61 to 59 uV | tt | mismatch, 13 samples of a signoff run of 2026-12-24 |
+| Ripple, |mean| + 3 sigma | at most 50 mVpp | samples from 2.9 to 19.4 mVpp | tt | mismatch, 13 samples of a signoff run of 2026-12-24 |
+| Reset release (own row) | at most 100 uV | 4.9 uV at +50 mV | tt | release, signoff sim at tt |
 
 Rows still open, and the reason for each, are listed in `signoff/pending`,
 which every CI run prints.
