@@ -41,8 +41,8 @@ not finished yet, so no row is closed at every corner.
 | CM phase margin | at least 45 deg | 81.5 deg | tt | cmloop, scratch configuration at tt |
 | Start-up current | at least 10 nA | 336 nA | tt | startup, signoff sim at tt |
 | Start-up time | at most 200 us | 24 us (1 us ramp) | tt | startup, signoff sim at tt |
-| Offset, |mean| + 3 sigma | at most 50 uV | samples from -61 to 59 uV | tt | mismatch, 13 samples of a signoff run of 2026-12-24 |
-| Ripple, |mean| + 3 sigma | at most 50 mVpp | samples from 2.9 to 19.4 mVpp | tt | mismatch, 13 samples of a signoff run of 2026-12-24 |
+| Offset, abs(mean) + 3 sigma | at most 50 uV | samples from -61 to 59 uV | tt | mismatch, 10 samples of a signoff run of 2026-12-24 |
+| Ripple, abs(mean) + 3 sigma | at most 50 mVpp | samples from 2.9 to 19.4 mVpp | tt | mismatch, 10 samples of a signoff run of 2026-12-24 |
 | Reset release (own row) | at most 100 uV | 4.9 uV at +50 mV | tt | release, signoff sim at tt |
 
 Rows still open, and the reason for each, are listed in `signoff/pending`,
