@@ -58,9 +58,19 @@ rfb_n  FBN GN 100g noisy=0
 rdsl_p DSP GP 100g noisy=0
 rdsl_n DSN GN 100g noisy=0
 
+* ------------------------------------------------------------------------------
+* Analyses
+* ------------------------------------------------------------------------------
+* The operating point comes from a 20 ms transient. Taken from ngspice's
+* default 10 us fallback, the servo's pA sinks still carry about 20 nA, and
+* their noise swamps the rest. The first two runs give the white floor near
+* the chopping frequency. The third prints every device's noise from 1 Hz
+* to 1 kHz for the servo and stage-2 figures.
+
 .control
 set wr_singlescale
 set wr_vecnames
+optran 0 0 0 10u 20m 0
 op
 let common = (v(outp) + v(outn))/2 - v(vcm)
 let difference = v(outp) - v(outn)
@@ -68,12 +78,20 @@ if abs(common) < 0.02 and abs(difference) < 0.02
   noise v(outp,outn) vep dec 20 1 300k
   setplot noise1
   wrdata noise.txt inoise_spectrum
-  setplot op1
+
   alter rep noisy = 1
   alter ren noisy = 1
   noise v(outp,outn) vep dec 20 1 300k
   setplot noise3
   wrdata noise_source.txt inoise_spectrum
+
+  alter rep noisy = 0
+  alter ren noisy = 0
+  noise v(outp,outn) vep dec 20 1 1k 1
+  setplot noise5
+  wrdata noise_band.txt onoise_spectrum inoise_spectrum
+  setplot noise6
+  print all > noise_devices.txt
 else
   echo "info: operating point out of range, common $&common V, difference $&difference V"
 end

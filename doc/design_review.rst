@@ -77,7 +77,7 @@ specification was eased for any of them.
        CPU time.
      - none
      - No change, because rows with samples run at typical only. The
-       mismatch run is cut to 0.6 ms anyway.
+       mismatch run is cut to 0.4 ms anyway.
      - ``offset`` and ``ripple`` rows.
    * - R8
      - The noise budget left out the input switches and the electrodes.
@@ -106,9 +106,11 @@ specification was eased for any of them.
      - serious
      - First-stage gain of at least 46 dB and large PMOS inputs in the
        servo OTA.
-     - Not yet covered. ``noise`` prints the chopped estimate and the total
-       with the electrodes, but not the servo's and the second stage's
-       baseband contributions, which stand in ``signoff/pending``.
+     - ``noise`` prints ``servo_uvrms`` and ``stage2_uvrms`` beside the
+       chopped estimate. At tt they read 4.5 and 0.83 uVrms, both over the
+       0.2 uVrms goal, and the servo alone is over the whole budget. The
+       finding stays open in ``signoff/pending`` until the servo OTA and the
+       second stage are reworked.
 
 2. Second review
 ================
@@ -154,10 +156,10 @@ Each was taken to the shortest simulation that shows it.
      - serious
      - A whole-amplifier run imposes an output offset of each sign and
        measures which way the servo moves.
-     - ``polarity`` testbench and the project row ``servo_polarity``. With
-       OUTP and OUTN swapped at the servo's inputs the figure turns from
-       +0.90 to -1.19 1/s at tt. That patch waits in ``tests/faults`` until
-       the row is confirmed in a complete run.
+     - ``polarity`` testbench, the project row ``servo_polarity``, and the
+       planted fault ``tests/faults/swapped_servo_inputs.patch``, which
+       swaps OUTP and OUTN at the servo's inputs and must fail that row.
+       The figure turns from +0.90 to -1.19 1/s at tt.
    * - S4
      - The mismatch run starts GP and GN at VG and lasts well under a
        millisecond, so a leakage difference between the summing nodes,

@@ -102,9 +102,24 @@ the fix are given, and the fix is in the netlists.
        with trapezoidal integration and any iteration limit, and gear
        integration at the default limit of 10 iterations stopped at other
        edges.
-     - Gear integration with a transient iteration limit of 100 in the
-       configuration's ``[spice]`` options, and 1 pF of pad and ESD
-       capacitance on each input pin in the whole-amplifier testbenches.
+     - A transient iteration limit of 100 in the configuration's
+       ``[spice]`` options, and 1 pF of pad and ESD capacitance on each
+       input pin in the whole-amplifier testbenches.
+   * - whole amplifier
+     - With a reltol of 1e-4 and the 50 ns step limit, tone, polarity and
+       fault runs at tt still stopped with "timestep too small" about 2 ns
+       into a CLK edge, with the trouble at node INP (tone at +50 mV at
+       1.1525 ms under gear, tone at -50 mV at 0.9025 ms and the
+       swapped-servo polarity run at 47.5 us under trapezoidal
+       integration). Just before each stop every node was in range and
+       only CLK was moving, so Newton's voltage test on INP, a node that
+       holds still at 1 uV tolerance, was failing on rounding as the step
+       shrank after the edge's breakpoint.
+     - Gear integration with vntol 1e-5 in the configuration's ``[spice]``
+       options. Node tolerance is then 10 uV against a reltol share of
+       60 uV on a 0.6 V node, so accuracy is set by reltol as before. The
+       +50 mV tone run gives the same gain within 0.001 dB as with abstol
+       1e-11, and the stopped polarity run completes.
    * - noise
      - With CLK static, the operating point settled the clockgen
        flip-flops in reset, so GP and GN sat on VG, the outputs were
@@ -113,6 +128,12 @@ the fix are given, and the fix is in the netlists.
        and the bench printed 22 uVrms.
      - ``noise`` is built from the cells with the clock-derived controls
        held static in the released state.
+   * - noise
+     - The operating point of ``noise`` was ngspice's 10 us transient
+       fallback, where the servo had not settled and its pA sinks still
+       carried about 20 nA each.
+     - The operating point comes from a 20 ms transient. The chopped
+       estimate moved from 1.55 to 1.62 uVrms at tt.
    * - tone
      - With the servo preset to SOP - SON = -10 eoff, 50 mV of electrode
        offset left 0.6 V of output offset. Cin/Cdsl is 10.2, and the servo

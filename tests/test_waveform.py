@@ -161,18 +161,6 @@ def test_short_waveform_fails_the_window():
         window(time, [time], 1e-3, 3e-3)
 
 
-def test_noise_command_reads_both_spectra(tmp_path, capsys):
-    from measure import noise
-    frequency = np.logspace(0, np.log10(3e5), 111)
-    for name, floor in (("noise.txt", 24e-9), ("noise_source.txt", 28e-9)):
-        rows = "\n".join(f" {f:.6e} {floor:.6e}" for f in frequency)
-        (tmp_path / name).write_text(" frequency inoise_spectrum\n" + rows + "\n")
-    assert noise.main(["noise", str(tmp_path)]) == 0
-    printed = capsys.readouterr().out
-    assert f"vn_uvrms = {24e-9 * 1.110721 * math.sqrt(999) * 1e6:.4f}" in printed
-    assert f"vn_total_uvrms = {28e-9 * 1.110721 * math.sqrt(999) * 1e6:.4f}" in printed
-
-
 def test_noise_command_fails_without_the_source_run(tmp_path):
     from measure import noise
     frequency = np.logspace(0, 5.5, 111)

@@ -1,0 +1,105 @@
+# ==============================================================================
+# test_noise.py  known answers for the noise figures
+# ==============================================================================
+
+import math
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import noise
+from measure.waveform import MeasurementError
+
+CASES = Path(__file__).parent / "cases"
+
+
+def write_spectrum(path, columns, frequency, values):
+    rows = "\n".join(" ".join(f"{number:.6e}" for number in row) for row in zip(frequency, *values))
+    path.write_text(" frequency " + " ".join(columns) + "\n" + rows + "\n")
+
+
+def write_run(folder, gain=100.0):
+    frequency = np.logspace(0, np.log10(3e5), 111)
+    write_spectrum(folder / "noise.txt", ["inoise_spectrum"], frequency, [np.full_like(frequency, 24e-9)])
+    write_spectrum(folder / "noise_source.txt", ["inoise_spectrum"], frequency, [np.full_like(frequency, 28e-9)])
+
+    # gain droops below 15 Hz as the bench's DC helpers make it
+    band = np.logspace(0, 3, 61)
+    source = np.full_like(band, 50e-9)
+    closed_loop = gain * band / np.hypot(band, 15.0)
+    closed_loop[band >= 100] = gain
+    write_spectrum(folder / "noise_band.txt", ["onoise_spectrum", "inoise_spectrum"], band,
+                   [source * closed_loop, source])
+    shutil.copy(CASES / "noise_devices.txt", folder / "noise_devices.txt")
+
+
+# ------------------------------------------------------------------------------
+# Known answers
+# ------------------------------------------------------------------------------
+
+def test_servo_sums_device_totals_only():
+    values = noise.read_summary(CASES / "noise_devices.txt")
+    assert noise.group_rms(values, "inoise_total", "xservo") == pytest.approx(0.5e-6, rel=1e-9)
+
+
+def test_stage2_leaves_out_stage1_and_the_parts():
+    values = noise.read_summary(CASES / "noise_devices.txt")
+    assert noise.group_rms(values, "onoise_total", "xota.xstage2") == pytest.approx(1e-4, rel=1e-9)
+
+
+def test_band_gain_ignores_the_low_frequency_droop(tmp_path):
+    write_run(tmp_path, gain=100.0)
+    assert noise.band_gain(tmp_path / "noise_band.txt") == pytest.approx(100.0, rel=1e-4)
+
+
+def test_command_prints_all_four_figures(tmp_path, capsys):
+    write_run(tmp_path)
+    assert noise.main(["noise", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    assert f"vn_uvrms = {24e-9 * 1.110721 * math.sqrt(999) * 1e6:.4f}" in printed
+    assert f"vn_total_uvrms = {28e-9 * 1.110721 * math.sqrt(999) * 1e6:.4f}" in printed
+    assert "servo_uvrms = 0.5000" in printed
+    assert "stage2_uvrms = 1.0000" in printed
+
+
+def test_stage2_scales_with_the_inverse_of_the_gain(tmp_path, capsys):
+    write_run(tmp_path, gain=50.0)
+    assert noise.main(["noise", str(tmp_path)]) == 0
+    assert "stage2_uvrms = 2.0000" in capsys.readouterr().out
+
+
+# ------------------------------------------------------------------------------
+# Bad input
+# ------------------------------------------------------------------------------
+
+def test_garbled_summary_fails():
+    with pytest.raises(MeasurementError):
+        noise.read_summary(CASES / "garbled_noise_devices.txt")
+
+
+def test_summary_without_totals_fails(tmp_path):
+    path = tmp_path / "noise_devices.txt"
+    path.write_text("onoise_n.xservo.xin_p.nsg13_lv_pmos = 1e-6\n")
+    with pytest.raises(MeasurementError):
+        noise.read_summary(path)
+
+
+def test_absent_group_fails():
+    values = noise.read_summary(CASES / "noise_devices.txt")
+    with pytest.raises(MeasurementError):
+        noise.group_rms(values, "onoise_total", "xota.xstage3")
+
+
+@pytest.mark.parametrize("name", ["noise_devices.txt", "noise_band.txt"])
+def test_missing_baseband_file_fails_the_command(tmp_path, name):
+    write_run(tmp_path)
+    (tmp_path / name).unlink()
+    assert noise.main(["noise", str(tmp_path)]) == 1
+
+
+def test_empty_summary_fails_the_command(tmp_path):
+    write_run(tmp_path)
+    (tmp_path / "noise_devices.txt").write_text("")
+    assert noise.main(["noise", str(tmp_path)]) == 1
