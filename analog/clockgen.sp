@@ -68,12 +68,11 @@ xtfs VDD VSS Q  S  CKN CK  clockgen_tg
 xin   VDD VSS CLK   CLKN  clockgen_inv wn=0.5u wp=1u
 
 * phase split
-* The always-on gate matches the delay of the splitting inverter, and the
-* weak cross-coupled pair pulls the two driver inputs into step.
+* The always-on gate matches the delay of the splitting inverter. A weak
+* cross-coupled pair between CKD and CKBD is left out because its flip at a
+* CLK edge stopped ngspice with "timestep too small".
 xtgd  VDD VSS CLKN  CKD   VDD VSS clockgen_tg
 xspl  VDD VSS CLKN  CKBD  clockgen_inv
-xkp1  VDD VSS CKD   CKBD  clockgen_inv wn=0.15u wp=0.15u l=0.5u
-xkp2  VDD VSS CKBD  CKD   clockgen_inv wn=0.15u wp=0.15u l=0.5u
 
 * CH and CHB drivers, 150 fF each
 * 1.5u/3u gives 0.7 ns edges into 0.2 pF at ss_cold
@@ -88,7 +87,12 @@ xdchb VDD VSS CKBD  CHB   clockgen_inv wn=1.5u wp=3u
 xfrst VDD VSS VSS   CH    CHB   RST_N VDD   RSTQ  RSTQN clockgen_dff
 
 * hold flop, set with reset and cleared on the next CHB rising edge
-xfhld VDD VSS RSTQ  CHB   CH    RST_N VDD   HLDQ  HLDQN clockgen_dff
+* RSTQ falls on the CH edge at which CHB falls, so two long-channel inverters
+* delay it by about 7 ns to keep it from racing through the hold flop while
+* both of its gates are half on.
+xhd0  VDD VSS RSTQ  RSTD1 clockgen_inv wn=0.15u wp=0.3u l=3.1u
+xhd1  VDD VSS RSTD1 RSTD  clockgen_inv wn=0.15u wp=0.3u l=3.1u
+xfhld VDD VSS RSTD  CHB   CH    RST_N VDD   HLDQ  HLDQN clockgen_dff
 
 * servo flop, cleared while SERVO_ON or RST_N is low
 xsoff VDD VSS SERVO_ON RST_N SRVOFF clockgen_nand2

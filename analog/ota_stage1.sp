@@ -10,33 +10,16 @@
 
 * top tail, fixed part: 4 PB units, 1 uA
 * gm/ID 16 at L 4u (tt, 0.125 uA/um, between the L 2u and 5u rows), 250 nA a unit
-xtp0    SP    PB    VDD  VDD  sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtp1    SP    PB    VDD  VDD  sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtp2    SP    PB    VDD  VDD  sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtp3    SP    PB    VDD  VDD  sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xtp     SP    PB    VDD  VDD  sg13_lv_pmos w=2u l=4u ng=1 m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * top tail, CMFB part: 8 units on CTL, 1 uA at balance
 * Half of the tail is controlled so that the Vds error of the fixed half moves
 * X1 by a few millivolts only.
-xtc0    SP    CTL   VDD  VDD  sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtc1    SP    CTL   VDD  VDD  sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtc2    SP    CTL   VDD  VDD  sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtc3    SP    CTL   VDD  VDD  sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtc4    SP    CTL   VDD  VDD  sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtc5    SP    CTL   VDD  VDD  sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtc6    SP    CTL   VDD  VDD  sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtc7    SP    CTL   VDD  VDD  sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xtc     SP    CTL   VDD  VDD  sg13_lv_pmos w=2u l=4u ng=1 m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * bottom tail: 8 NB units, 2 uA
 * gm/ID 17 at L 4u (tt, 0.25 uA/um), 250 nA a unit
-xtn0    SN    NB    VSS  VSS  sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xtn1    SN    NB    VSS  VSS  sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xtn2    SN    NB    VSS  VSS  sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xtn3    SN    NB    VSS  VSS  sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xtn4    SN    NB    VSS  VSS  sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xtn5    SN    NB    VSS  VSS  sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xtn6    SN    NB    VSS  VSS  sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xtn7    SN    NB    VSS  VSS  sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtn     SN    NB    VSS  VSS  sg13_lv_nmos w=1u l=4u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ------------------------------------------------------------------------------
 * Replica of one stage-2 driver string
@@ -60,8 +43,7 @@ xct     CS    NB    VSS  VSS  sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2
 * gm/ID 23 at L 2u (tt, 0.06 uA/um)
 xsp     DA    X1P   CS   VSS  sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsn     DA    X1N   CS   VSS  sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsr0    CTL   VREF  CS   VSS  sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsr1    CTL   VREF  CS   VSS  sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsr     CTL   VREF  CS   VSS  sg13_lv_nmos w=1u l=2u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * loads, PB-unit geometry so that CTL mirrors 1:8 into the tail
 xla     DA    DA    VDD  VDD  sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -12,31 +12,11 @@
 * replica in ota_stage1. Vgs about 0.5 V at tt keeps X1 between the pair sources.
 * gm/ID about 9 at L 10u (tt, between the 5 and 10 rows for a two-device
 * string at 0.83 uA/um), 1.5 uA a side
-xdp0a   OUTN  X2P   mp0  VSS  sg13_lv_nmos w=0.3u l=10u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xdp0b   mp0   X2P   VSS  VSS  sg13_lv_nmos w=0.3u l=10u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xdp1a   OUTN  X2P   mp1  VSS  sg13_lv_nmos w=0.3u l=10u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xdp1b   mp1   X2P   VSS  VSS  sg13_lv_nmos w=0.3u l=10u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xdp2a   OUTN  X2P   mp2  VSS  sg13_lv_nmos w=0.3u l=10u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xdp2b   mp2   X2P   VSS  VSS  sg13_lv_nmos w=0.3u l=10u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xdp3a   OUTN  X2P   mp3  VSS  sg13_lv_nmos w=0.3u l=10u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xdp3b   mp3   X2P   VSS  VSS  sg13_lv_nmos w=0.3u l=10u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xdp4a   OUTN  X2P   mp4  VSS  sg13_lv_nmos w=0.3u l=10u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xdp4b   mp4   X2P   VSS  VSS  sg13_lv_nmos w=0.3u l=10u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xdp5a   OUTN  X2P   mp5  VSS  sg13_lv_nmos w=0.3u l=10u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xdp5b   mp5   X2P   VSS  VSS  sg13_lv_nmos w=0.3u l=10u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+xdpa    OUTN  X2P   mp   VSS  sg13_lv_nmos w=0.3u l=10u ng=1 m=6 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+xdpb    mp    X2P   VSS  VSS  sg13_lv_nmos w=0.3u l=10u ng=1 m=6 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 
-xdn0a   OUTP  X2N   mn0  VSS  sg13_lv_nmos w=0.3u l=10u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xdn0b   mn0   X2N   VSS  VSS  sg13_lv_nmos w=0.3u l=10u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xdn1a   OUTP  X2N   mn1  VSS  sg13_lv_nmos w=0.3u l=10u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xdn1b   mn1   X2N   VSS  VSS  sg13_lv_nmos w=0.3u l=10u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xdn2a   OUTP  X2N   mn2  VSS  sg13_lv_nmos w=0.3u l=10u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xdn2b   mn2   X2N   VSS  VSS  sg13_lv_nmos w=0.3u l=10u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xdn3a   OUTP  X2N   mn3  VSS  sg13_lv_nmos w=0.3u l=10u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xdn3b   mn3   X2N   VSS  VSS  sg13_lv_nmos w=0.3u l=10u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xdn4a   OUTP  X2N   mn4  VSS  sg13_lv_nmos w=0.3u l=10u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xdn4b   mn4   X2N   VSS  VSS  sg13_lv_nmos w=0.3u l=10u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xdn5a   OUTP  X2N   mn5  VSS  sg13_lv_nmos w=0.3u l=10u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xdn5b   mn5   X2N   VSS  VSS  sg13_lv_nmos w=0.3u l=10u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+xdna    OUTP  X2N   mn   VSS  sg13_lv_nmos w=0.3u l=10u ng=1 m=6 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+xdnb    mn    X2N   VSS  VSS  sg13_lv_nmos w=0.3u l=10u ng=1 m=6 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 
 * ------------------------------------------------------------------------------
 * Loads
@@ -44,19 +24,9 @@ xdn5b   mn5   X2N   VSS  VSS  sg13_lv_nmos w=0.3u l=10u ng=1 as=0.10p ad=0.10p p
 
 * six PB units a side, 1.5 uA with CMC at the PB level
 * gm/ID 16 at L 4u (tt, 0.125 uA/um), 250 nA a unit
-xlp0    OUTN  CMC   VDD  VDD  sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xlp1    OUTN  CMC   VDD  VDD  sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xlp2    OUTN  CMC   VDD  VDD  sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xlp3    OUTN  CMC   VDD  VDD  sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xlp4    OUTN  CMC   VDD  VDD  sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xlp5    OUTN  CMC   VDD  VDD  sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xlp     OUTN  CMC   VDD  VDD  sg13_lv_pmos w=2u l=4u ng=1 m=6 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-xln0    OUTP  CMC   VDD  VDD  sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xln1    OUTP  CMC   VDD  VDD  sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xln2    OUTP  CMC   VDD  VDD  sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xln3    OUTP  CMC   VDD  VDD  sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xln4    OUTP  CMC   VDD  VDD  sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xln5    OUTP  CMC   VDD  VDD  sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xln     OUTP  CMC   VDD  VDD  sg13_lv_pmos w=2u l=4u ng=1 m=6 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ------------------------------------------------------------------------------
 * Miller compensation

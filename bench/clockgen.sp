@@ -59,6 +59,9 @@ xlhlb HOLDB VSS cap_cmim w=3.6u l=3.6u
 xlsv  SRV   VSS cap_cmim w=3.6u l=3.6u
 xlsvb SRVB  VSS cap_cmim w=3.6u l=3.6u
 
+* The amplifier's sign-off options; under the defaults this bench stops with
+* "timestep too small" at some CLK or SERVO_ON edges.
+.options method=gear reltol=1e-4 itl4=100 vntol=1e-5
 .tran 2n 130u 0 5n
 
 .control

@@ -100,7 +100,7 @@ iid   0   DY   0 ac 0
 * ------------------------------------------------------------------------------
 
 * scripts/servo.py writes this copy of the cell beside analog/servo.sp, with
-* the sink gates xcmksop_*/xcmkson_* on vcmg in place of vcmc and xkp_*/xkn_*
+* the sink gates xcmksop/xcmkson on vcmg in place of vcmc and xkp_*/xkn_*
 * on vxg in place of vxc.
 .include bench/servo_open.inc
 

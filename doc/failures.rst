@@ -139,5 +139,32 @@ the fix are given, and the fix is in the netlists.
        offset left 0.6 V of output offset. Cin/Cdsl is 10.2, and the servo
        outputs droop after each chopping edge while they recharge Cdsl, so
        they deliver less charge than their settled level.
-     - ``tone`` searches the preset with two short runs for zero output
-       offset, where the servo itself settles after seconds.
+     - The preset is SOP - SON = -11.3 eoff, the level that a tone run at
+       tt with -10 eoff points to. About 72 mV of output offset is still
+       left at +50 mV at tt, and it sets the THD of about -44 dB.
+   * - whole amplifier
+     - Every tone run of a complete sign-off run reached the bench's
+       30-minute time-out. Model evaluation of the 400 PSP devices took
+       about 6 ms of each Newton iteration, and a 1.2 ms tone run needs
+       about 250 000 iterations.
+     - The parallel units of ota_stage1, ota_stage2 and the servo are one
+       instance each with ``m``. That leaves 324 devices and cuts the load
+       time by a third at the same iteration count, and ``polarity`` and
+       ``cmloop`` give the same figures at tt (0.895 1/s, 81.48 deg). The
+       tone time-out is 45 minutes. A reltol of 1e-3 would halve the
+       iterations, but the +50 mV tone run at tt then walked the output to
+       the rail within 300 us, so reltol stays at 1e-4.
+   * - clockgen
+     - With the parallel units merged, the +50 mV tone run at tt stopped
+       again with "timestep too small" 2.5 ns into the CLK edge at
+       1.1025 ms, with the trouble at node INP. The Sparse solver in place
+       of KLU, an iteration limit of 500 and a 50 ns step all stopped at the
+       same instant. clockgen alone, under the same options, stopped in the
+       same way at the first CLK edge after a reset release, and ran 120
+       edges at tt and ss_cold clean once the weak cross-coupled pair of its
+       phase split was taken out.
+     - The pair is removed. The +50 mV tone run at tt then completes with
+       the same gain (39.665 dB), THD and power as before. CH and CHB edges
+       slow from 0.5 to 1.5 ns, so RSTQ, which falls on the CH edge at which
+       CHB falls, reaches the hold flop through two long-channel inverters
+       to keep its hold margin.
