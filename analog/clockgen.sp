@@ -68,14 +68,14 @@ xtfs VDD VSS Q  S  CKN CK  clockgen_tg
 xin   VDD VSS CLK   CLKN  clockgen_inv wn=0.5u wp=1u
 
 * phase split
-* The always-on gate matches the delay of the splitting inverter. A weak
-* cross-coupled pair between CKD and CKBD is left out because its flip at a
-* CLK edge stopped ngspice with "timestep too small".
+* The always-on gate matches the delay of the splitting inverter. No
+* cross-coupled pair ties CKD to CKBD, because its flip at a CLK edge stopped
+* whole-amplifier transients with "timestep too small".
 xtgd  VDD VSS CLKN  CKD   VDD VSS clockgen_tg
 xspl  VDD VSS CLKN  CKBD  clockgen_inv
 
 * CH and CHB drivers, 150 fF each
-* 1.5u/3u gives 0.7 ns edges into 0.2 pF at ss_cold
+* 1.5u/3u gives edges of 0.8 to 1.8 ns into 0.2 pF over the corners
 xdch  VDD VSS CKD   CH    clockgen_inv wn=1.5u wp=3u
 xdchb VDD VSS CKBD  CHB   clockgen_inv wn=1.5u wp=3u
 
@@ -87,9 +87,8 @@ xdchb VDD VSS CKBD  CHB   clockgen_inv wn=1.5u wp=3u
 xfrst VDD VSS VSS   CH    CHB   RST_N VDD   RSTQ  RSTQN clockgen_dff
 
 * hold flop, set with reset and cleared on the next CHB rising edge
-* RSTQ falls on the CH edge at which CHB falls, so two long-channel inverters
-* delay it by about 7 ns to keep it from racing through the hold flop while
-* both of its gates are half on.
+* RSTQ falls on the CH edge at which CHB falls, so it reaches the hold flop
+* through two long-channel inverters for hold margin over 1.8 ns clock edges.
 xhd0  VDD VSS RSTQ  RSTD1 clockgen_inv wn=0.15u wp=0.3u l=3.1u
 xhd1  VDD VSS RSTD1 RSTD  clockgen_inv wn=0.15u wp=0.3u l=3.1u
 xfhld VDD VSS RSTD  CHB   CH    RST_N VDD   HLDQ  HLDQN clockgen_dff

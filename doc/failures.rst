@@ -157,14 +157,16 @@ the fix are given, and the fix is in the netlists.
    * - clockgen
      - With the parallel units merged, the +50 mV tone run at tt stopped
        again with "timestep too small" 2.5 ns into the CLK edge at
-       1.1025 ms, with the trouble at node INP. The Sparse solver in place
-       of KLU, an iteration limit of 500 and a 50 ns step all stopped at the
-       same instant. clockgen alone, under the same options, stopped in the
-       same way at the first CLK edge after a reset release, and ran 120
-       edges at tt and ss_cold clean once the weak cross-coupled pair of its
-       phase split was taken out.
-     - The pair is removed. The +50 mV tone run at tt then completes with
-       the same gain (39.665 dB), THD and power as before. CH and CHB edges
-       slow from 0.5 to 1.5 ns, so RSTQ, which falls on the CH edge at which
-       CHB falls, reaches the hold flop through two long-channel inverters
-       to keep its hold margin.
+       1.1025 ms, with the trouble at node INP. At a reltol of 1e-3 the same
+       run stopped at 92.5 us, and the Sparse solver in place of KLU, an
+       iteration limit of 500 and a 50 ns step all stopped at that instant
+       too. clockgen alone, at a reltol of 1e-3, stopped in the same way at
+       the first CLK edge after a reset release. Without the weak
+       cross-coupled pair of its phase split it ran 1.2 ms clean at tt
+       (reltol 1e-3 and 1e-4) and at ss_cold (1e-3).
+     - The pair is removed. The +50 mV tone run at tt then gives the same
+       gain (39.665 dB), THD and power as before, and every tone run at
+       +-50 mV completes at the four corners in the sign-off run of
+       2026-12-25. CH and CHB edges slow from 0.5 to 1.5 ns at tt, so RSTQ,
+       which falls on the CH edge at which CHB falls, reaches the hold flop
+       through two long-channel inverters to keep its hold margin.

@@ -24,29 +24,33 @@ that the project sweeps in ngspice at each corner.
 
 ## 2 Results
 
-The first cut runs as transistors at the typical corner. The table below
-gives each row of the specification with the figure of the run that made it.
-Every figure is from the schematic netlists, with estimated wire loads, and
-none is from an extracted layout or the model yet. A complete sign-off run has
-not finished yet, so no row is closed at every corner.
+The first cut runs as transistors at every corner. The table below gives
+each row of the specification with the figures of the sign-off run of
+2026-12-25 (`signoff run signoff/ccia.toml` on the schematic netlists with
+estimated wire loads). No figure is from an extracted layout or from the
+model yet.
 
-| Row | Limit | Figure | Corner | Run |
+| Row | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
-| Gain, 50 mV offset (function_typical) | 39 to 41 dB | 39.74 dB at -50 mV; the +50 mV run stops at a chopping edge | tt | tone, signoff run of 2026-12-24 (stopped before its end) |
-| Gain, no offset | 39.5 to 40.5 dB | 39.65 dB | tt | tone, signoff sim at tt, 1.5 ms version of the bench |
-| THD, 50 mV offset | at most -60 dB | -43.5 dB | tt | tone, signoff run of 2026-12-24 |
-| Power | at most 30 uW | 8.3 uW | tt | tone, signoff run of 2026-12-24 |
-| Noise, 1 Hz to 1 kHz (estimate) | at most 2 uVrms | 1.55 uVrms (1.61 with the electrodes) | tt | noise, signoff run of 2026-12-24 |
-| Phase margin | at least 55 deg | 91.0 deg, fc 6.55 kHz | tt | loop, signoff sim at tt |
-| CM phase margin | at least 45 deg | 81.5 deg | tt | cmloop, scratch configuration at tt |
-| Start-up current | at least 10 nA | 336 nA | tt | startup, signoff sim at tt |
-| Start-up time | at most 200 us | 24 us (1 us ramp) | tt | startup, signoff sim at tt |
-| Offset, abs(mean) + 3 sigma | at most 50 uV | samples from -61 to 59 uV | tt | mismatch, 10 samples of a signoff run of 2026-12-24 |
-| Ripple, abs(mean) + 3 sigma | at most 50 mVpp | samples from 2.9 to 19.4 mVpp | tt | mismatch, 10 samples of a signoff run of 2026-12-24 |
-| Reset release (own row) | at most 100 uV | 4.9 uV at +50 mV | tt | release, signoff sim at tt |
+| Gain, 50 mV offset (function_typical) | 39 to 41 dB | 39.75 dB at -50 mV, 39.67 dB at +50 mV | tt | met |
+| Gain, 50 mV offset (function_corners) | 39 to 41 dB | 34.59 dB at ss_cold, 38.44 dB at ff_hot, 39.42 dB at ss_hot | all | open |
+| Gain, no offset | 39.5 to 40.5 dB | 39.65 dB at tt, 39.47 at ss_cold, 39.46 at ss_hot, 38.50 at ff_hot | all | open |
+| THD, 50 mV offset | at most -60 dB | -44.3 dB at tt, -19.2 dB at ss_cold | all | open |
+| Power | at most 30 uW | 8.32 uW | tt | met |
+| Noise, 1 Hz to 1 kHz (chopped estimate) | at most 2 uVrms | 1.62 uVrms at tt (1.68 with the electrodes), 1.95 at ss_hot; no figure at ff_hot | all | open |
+| Phase margin | at least 55 deg | 90.96 deg at tt (fc 6.55 kHz), 91.00 deg at ss_cold (fc 4.32 kHz) | all | met |
+| CM phase margin | at least 45 deg | 80.95 deg at ff_hot, 81.48 deg at tt | all | met |
+| Start-up current | at least 10 nA | 206.8 nA at ss_cold, 335.6 nA at tt | all | met |
+| Start-up time | at most 200 us | 40.8 us at ss_cold, 24.0 us at tt (1 us ramp) | all | met |
+| Offset, abs(mean) + 3 sigma | at most 50 uV | 126 uV over 24 samples | tt | open |
+| Ripple, abs(mean) + 3 sigma | at most 50 mVpp | 19.6 mVpp over 24 samples | tt | met |
+| Reset release (own row) | at most 100 uV | 7.19 uV at -50 mV, 7.15 uV at +50 mV | tt | met |
+| Servo polarity (own row) | at least 0 1/s | 0.895 1/s | tt | met |
 
-Rows still open, and the reason for each, are listed in `signoff/pending`,
-which every CI run prints.
+Every open row, and the reason for each, is listed in `signoff/pending`,
+which every CI run prints. The worst corner is given where a row is open.
+The servo's baseband noise (4.5 uVrms at tt) is outside the chopped
+estimate and stays an open design finding.
 
 ## 3 Use
 
@@ -54,6 +58,11 @@ which every CI run prints.
 |---|---|
 | `make` | Runs the tone testbench of the whole amplifier at typical and prints its gain, THD and power. |
 | `make test` | Runs the project's unit tests, then `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and fails on SIGNOFF FAIL or ERROR. |
+
+The sign-off run takes far longer than the 40 minutes aimed at. In the
+run of 2026-12-25 the spec check alone took 69 minutes on 8 cores, most of
+it in the twelve 1.2 ms tone runs, and the planted faults add two more tone
+runs and a polarity run after it.
 
 `make gmid` writes the gm/ID tables to `build/gmid/`, and `make netlists`
 types out the two generated netlists, `analog/cap_array.sp` and
