@@ -159,7 +159,9 @@ Each was taken to the shortest simulation that shows it.
      - ``polarity`` testbench, the project row ``servo_polarity``, and the
        planted fault ``tests/faults/swapped_servo_inputs.patch``, which
        swaps OUTP and OUTN at the servo's inputs and must fail that row.
-       The figure turns from +0.90 to -1.19 1/s at tt.
+       In ``signoff sim`` runs at tt before the clockgen change the figure
+       turned from +0.90 to -1.19 1/s with the fault. It reads +0.895 1/s
+       in the sign-off run of 2026-12-25.
    * - S4
      - The mismatch run starts GP and GN at VG and lasts well under a
        millisecond, so a leakage difference between the summing nodes,

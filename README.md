@@ -35,8 +35,8 @@ model yet.
 | Gain, 50 mV offset (function_typical) | 39 to 41 dB | 39.75 dB at -50 mV, 39.67 dB at +50 mV | tt | met |
 | Gain, 50 mV offset (function_corners) | 39 to 41 dB | 34.59 dB at ss_cold, 38.44 dB at ff_hot, 39.42 dB at ss_hot | all | open |
 | Gain, no offset | 39.5 to 40.5 dB | 39.65 dB at tt, 39.47 at ss_cold, 39.46 at ss_hot, 38.50 at ff_hot | all | open |
-| THD, 50 mV offset | at most -60 dB | -44.3 dB at tt, -19.2 dB at ss_cold | all | open |
-| Power | at most 30 uW | 8.32 uW | tt | met |
+| THD, 50 mV offset | at most -60 dB | -43.5 dB at tt, -19.2 dB at ss_cold | all | open |
+| Power | at most 30 uW | 8.39 uW (no offset) | tt | met |
 | Noise, 1 Hz to 1 kHz (chopped estimate) | at most 2 uVrms | 1.62 uVrms at tt (1.68 with the electrodes), 1.95 at ss_hot; no figure at ff_hot | all | open |
 | Phase margin | at least 55 deg | 90.96 deg at tt (fc 6.55 kHz), 91.00 deg at ss_cold (fc 4.32 kHz) | all | met |
 | CM phase margin | at least 45 deg | 80.95 deg at ff_hot, 81.48 deg at tt | all | met |
