@@ -138,7 +138,9 @@ Each was taken to the shortest simulation that shows it.
        RST, so GP and GN are released first.
      - ``release`` testbench and the project row ``reset_release``
        (baseband GP - GN at most 100 uV, either sign of offset, no
-       ``.ic`` on GP or GN).
+       ``.ic`` on GP or GN). It reads 7.19 uV with the 50 ns step limit
+       and 14.2 uV with 100 ns, so at this level the figure is set by the
+       integration step, far below the limit.
    * - S2
      - Nothing holds the common mode of the servo's integrating nodes. A
        0.15 pA imbalance of the Gm output currents into 40 pF drifts both
