@@ -139,8 +139,10 @@ Each was taken to the shortest simulation that shows it.
      - ``release`` testbench and the project row ``reset_release``
        (baseband GP - GN at most 100 uV, either sign of offset, no
        ``.ic`` on GP or GN). It reads 7.19 uV with the 50 ns step limit
-       and 14.2 uV with 100 ns, so at this level the figure is set by the
-       integration step, far below the limit.
+       in the sign-off run of 2026-12-25 and 14.2 uV with 100 ns in a
+       ``signoff sim`` run at tt of the same day. At this level the figure
+       depends on the integration step, and both readings are far below
+       the limit.
    * - S2
      - Nothing holds the common mode of the servo's integrating nodes. A
        0.15 pA imbalance of the Gm output currents into 40 pF drifts both
@@ -161,9 +163,8 @@ Each was taken to the shortest simulation that shows it.
      - ``polarity`` testbench, the project row ``servo_polarity``, and the
        planted fault ``tests/faults/swapped_servo_inputs.patch``, which
        swaps OUTP and OUTN at the servo's inputs and must fail that row.
-       In ``signoff sim`` runs at tt before the clockgen change the figure
-       turned from +0.90 to -1.19 1/s with the fault. It reads +0.895 1/s
-       in the sign-off run of 2026-12-25.
+       In the CI run of 2026-12-25 the figure reads +0.895 1/s, and
+       -1.19 1/s in that run's fault run.
    * - S4
      - The mismatch run starts GP and GN at VG and lasts well under a
        millisecond, so a leakage difference between the summing nodes,

@@ -59,15 +59,16 @@ estimate and stays an open design finding.
 | `make` | Runs the tone testbench of the whole amplifier at typical and prints its gain, THD and power. |
 | `make test` | Runs the project's unit tests, then `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and fails on SIGNOFF FAIL or ERROR. |
 
-CI takes about as long as the 40 minutes aimed at, or longer. Two runs on
-clean clones on 2026-12-25 took 47 and 41.5 minutes on 8 cores. The spec
-check took 37 and 29 minutes, most of it in the twelve 1.2 ms tone runs, and
-the planted faults took 10 and 12 minutes more for two tone runs and a
-polarity run.
-A step limit of 100 ns (at tt, ss_cold and ff_hot) or 200 ns (at tt and
-ss_cold) in place of 50 ns gave the same tone figures within 0.01 dB in
-`signoff sim` runs, but no shorter run. The time goes into the Newton iterations around the chopping
-edges, about four for each time point at 1.7 ms each.
+CI takes longer than the 40 minutes aimed at. Three runs on clean clones
+on 2026-12-25 took 47, 41.5 and 59.5 minutes on 8 cores. The spec check
+took 37, 29 and 44 minutes, most of it in the twelve 1.2 ms tone runs, and
+the planted faults took 10, 12 and 16 minutes more for two tone runs and a
+polarity run. In `signoff sim` runs of 2026-12-25, a step limit of 100 ns
+(at tt, ss_cold and ff_hot) or 200 ns (at tt and ss_cold) in place of 50 ns
+gave the same tone figures within 0.01 dB but no shorter run. A 100 us run
+of the tone deck at tt with ngspice's `rusage` shows where the time goes.
+It takes about four Newton iterations a time point at 1.7 ms each, and most
+time points fall around the chopping edges.
 
 `make gmid` writes the gm/ID tables to `build/gmid/`, and `make netlists`
 types out the two generated netlists, `analog/cap_array.sp` and
