@@ -50,9 +50,9 @@ coutn OUTN 0 2p
 .control
 set wr_singlescale
 set wr_vecnames
-save outp outn vdd vdd#branch
+save outp outn vdd vdd#branch xdut.gp xdut.gn
 tran 20n 1.2m 0 50n
-wrdata tone.txt v(outp) v(outn) v(vdd) i(vdd)
+wrdata tone.txt v(outp) v(outn) v(vdd) i(vdd) v(xdut.gp) v(xdut.gn)
 .endc
 
 .end

@@ -177,3 +177,119 @@ Each was taken to the shortest simulation that shows it.
        lower pseudo-resistance, still far above 1/(2 pi fch Cfb), is
        needed. It is listed in ``signoff/pending``.
      - Open.
+
+3. Review after the first cut
+=============================
+
+The first cut's waveforms were read at tt with 50 mV of electrode offset
+over 0.3 ms (summing nodes, first-stage outputs, servo outputs and the Cdsl
+plates), and the revised plan was read against them. The table gives each
+case with its severity, the fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - Each chopping edge moves 0.42 pC between SOP and SON at 50 mV of
+       offset. The integrator sources at most 125 nA into a 4 pF
+       reservoir, so SOP - SON droops by 80 mV and recovers over the whole
+       half-period. GP - GN then ramps to 6.5 mV, the output ripples by
+       about 100 mVpp and walks by 0.3 V in 300 us, which the tone reads as
+       distortion (-43.5 dB at tt, -19 dB at ss_cold) and as a gain of
+       34.6 dB at ss_cold.
+     - serious
+     - A unity-gain class-AB buffer after the integrator drives chop_srv,
+       and each edge's step settles to 1 mV within 0.5 us. The servo is
+       preset to SOP - SON = -(Cin/Cdsl) eoff at every corner.
+     - The servo testbench's ``settle_us`` (row ``servo_settling_step``),
+       ``tone``'s ``drift_mv`` (row ``drift``), and the function, gain and
+       THD rows at +-50 mV.
+   * - R13
+     - chop_srv switches about 40 ns before chop_in, through a faster
+       path. GP - GN reaches -112 mV for about 40 ns at each edge and the
+       first-stage output jumps by 180 mV.
+     - serious
+     - chop_srv switches on chop_in's edges through the same gate delay,
+       and the Cdsl path's time constant matches the Cin path's at the
+       5 kohm electrode.
+     - ``tone`` prints ``gpgn_peak_mv`` and ``gpgn_area_mvns`` after the
+       edges.
+   * - R14
+     - A class-AB output inside the Miller integrator still drops by about
+       0.13 V at each edge, Cint copies it onto the integrating nodes, and
+       the integrator's input chopper then moves 2 to 16 pA between them,
+       against a Gm full scale of 1.5 pA.
+     - serious
+     - The buffer after the integrator keeps every edge off Cint.
+     - The servo testbench's ``leak_pa`` at +-50 mV with chop_srv and
+       Cdsl loaded.
+   * - R15
+     - The servo's unchopped 1/f noise adds 4.5 uVrms at the input at tt.
+       The Gm's shot noise, integrated on Cint, adds 0.54 uVrms for 1.5 pA
+       into 40 pF.
+     - serious
+     - A chopped integrator OTA with small matched inputs, a buffer with
+       large inputs, and a Gm whose full-scale current is what the slew
+       needs.
+     - ``noise`` prints ``servo_uvrms``, held to 0.3 uVrms at every corner
+       by the row ``servo_noise``.
+   * - R16
+     - The second stage's 1/f noise adds 0.83 uVrms at the input at tt,
+       divided only by the first stage's gain.
+     - serious
+     - More first-stage gain and more driver area.
+     - ``noise`` prints ``stage2_uvrms``, held to 0.3 uVrms at every corner
+       by the row ``stage2_noise``.
+   * - R17
+     - The common mode of the servo's integrating nodes integrates every
+       common-mode leakage current.
+     - serious
+     - The integrating nodes keep their own common-mode loop.
+     - ``cmloop`` breaks it with the other common-mode loops.
+   * - R18
+     - The input pairs' gates leak about 20 pA (NMOS) and 6 pA (PMOS) into
+       summing nodes held through about 1 Tohm, so a leakage difference
+       settles over seconds into an offset that a 0.4 ms run never sees.
+     - serious
+     - A summing-node bias of at least 0.1 Gohm, low enough that leakage
+       moves each node by under 10 mV and GP - GN by under 0.3 mV at
+       3 sigma.
+     - ``mismatch`` takes GP and GN from its operating point and prints
+       their shift and the change of GP - GN over its window.
+   * - R19
+     - A mismatch run that starts wholly from its operating point begins
+       at a rail, because the choppers are static there and Cfb blocks
+       DC. Cfb's charge then leaves 5 to 8 mV on GP - GN and the ripple
+       reads 120 to 210 mVpp.
+     - serious
+     - ``mismatch`` keeps its presets on OUTP, OUTN and the servo and takes
+       only GP and GN from the operating point.
+     - The ``offset`` and ``ripple`` rows, and ``gpgn_change_uv``.
+   * - R20
+     - CI takes 41 to 60 minutes, because of twelve tone runs, a servo
+       divider that holds half the amplifier's devices, and a fault that
+       reruns two tone runs.
+     - serious
+     - The divider in few devices, gain and power judged on the +-50 mV
+       tone runs, and each fault aimed at its shortest testbench.
+     - The CI times in the README.
+   * - R21
+     - The first stage's gain is about 36 dB at tt, ss_cold and ss_hot and
+       23 dB at ff_hot, so stage 2's offset sets the offset spread
+       (sigma 41.6 uV) and its noise the 0.83 uVrms.
+     - serious
+     - A first stage of at least 46 dB at every corner, with its headroom
+       closed at both supply ends.
+     - ``loop`` prints ``stage1_gain_db``, held by the row ``stage1_gain``,
+       and the ``offset`` row.
+
+Two minor points were also taken. The servo OTA keeps small inputs at its
+integrating nodes, because their gate leakage must match within 0.1 pA.
+One extracted summing-node capacitance serves the loop's feedback factor
+and the noise budget's attenuation.

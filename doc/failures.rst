@@ -139,9 +139,28 @@ the fix are given, and the fix is in the netlists.
        offset left 0.6 V of output offset. Cin/Cdsl is 10.2, and the servo
        outputs droop after each chopping edge while they recharge Cdsl, so
        they deliver less charge than their settled level.
-     - The preset is SOP - SON = -11.3 eoff, the level that a tone run at
-       tt with -10 eoff points to. About 72 mV of output offset is still
-       left at +50 mV at tt, and it sets the THD of about -44 dB.
+     - The preset was set to SOP - SON = -11.3 eoff, the level that a tone
+       run at tt with -10 eoff pointed to. That fitted the droop at tt
+       only, and the droop itself was the fault (next row).
+   * - tone, servo
+     - THD of -43.5 dB at tt and -19 dB at ss_cold, and 34.6 dB of gain at
+       ss_cold, at +-50 mV. These were first put down to the output
+       offset driving the OTA into its nonlinear range, which the
+       waveforms do not show. A 0.3 ms scratch copy of ``tone`` at tt and
+       +50 mV that saved the internal nodes shows SOP - SON at -537 mV
+       drooping to -442 mV at every chopping edge and ramping back over
+       the whole half-period, GP - GN kicked to 161 mV for tens of ns at
+       the edge and then ramping to -6.5 mV, X1P - X1N jumping by 205 mV,
+       and the output walking from -34 mV to +301 mV in 300 us with
+       130 mVpp of ripple. The walk still bends when the measured window
+       opens at 0.2 ms, so the tone fit's straight line cannot take it
+       out. The integrator's output sources at most 125 nA into its 4 pF
+       reservoir while each edge moves 0.42 pC, and chop_srv switches
+       about 40 ns ahead of chop_in.
+     - The servo is reworked (servo rows below) with a class-AB buffer
+       that drives chop_srv, and chop_srv switches on chop_in's edges.
+       ``tone`` prints the output drift and the GP - GN residue after the
+       edges.
    * - whole amplifier
      - Every tone run of a complete sign-off run reached the bench's
        30-minute time-out. Model evaluation of the 400 PSP devices took

@@ -58,8 +58,8 @@ def window(time, values, start, stop):
 # Tone
 # ------------------------------------------------------------------------------
 
-def harmonics(time, signal, frequency, count=5):
-    """Amplitudes of the first `count` harmonics by least squares, with an offset and a linear drift.
+def tone_fit(time, signal, frequency, count=5):
+    """Least-squares offset, slope, and cosine and sine parts of the first `count` harmonics.
 
     The window must hold a whole number of periods of `frequency`.
     """
@@ -72,7 +72,12 @@ def harmonics(time, signal, frequency, count=5):
         phase = 2 * math.pi * order * frequency * span
         columns += [np.cos(phase), np.sin(phase)]
     solution, *_ = np.linalg.lstsq(np.column_stack(columns), signal, rcond=None)
-    pairs = solution[2:].reshape(count, 2)
+    return solution[0], solution[1], solution[2:].reshape(count, 2)
+
+
+def harmonics(time, signal, frequency, count=5):
+    """Amplitudes and phases of the first `count` harmonics, fitted with an offset and a linear drift."""
+    _, _, pairs = tone_fit(time, signal, frequency, count)
     return np.hypot(pairs[:, 0], pairs[:, 1]), np.arctan2(-pairs[:, 1], pairs[:, 0])
 
 

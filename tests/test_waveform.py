@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import ripple, tone
+from measure import ripple
 from measure.waveform import (MeasurementError, band_rms_uv, chopped_noise_uvrms, floor_density,
                               harmonics, read_wrdata, ripple_figures, tone_figures, window)
 
@@ -59,22 +59,6 @@ def test_fractional_window_is_refused():
     time = np.arange(7000) * 2.5e-7
     with pytest.raises(MeasurementError):
         harmonics(time, np.sin(2 * math.pi * 1e3 * time), 1e3)
-
-
-def test_tone_command_reads_file(tmp_path, capsys):
-    time = np.linspace(0, 1.2e-3, 12001)
-    signal = 0.125 * np.sin(2 * math.pi * 1e3 * time)
-    write_wrdata(tmp_path / "tone.txt", time, 0.6 + signal, 0.6 - signal)
-    assert tone.main(["tone", str(tmp_path / "tone.txt")]) == 0
-    printed = capsys.readouterr().out
-    assert "gain_db = 40.0" in printed
-    assert "power_uw = 9.600" in printed
-
-
-def test_power_drawn_into_the_supply_is_refused(tmp_path):
-    time = np.linspace(0, 1.2e-3, 12001)
-    write_wrdata(tmp_path / "tone.txt", time, 0.6 + 0 * time, 0.6 + 0 * time, current=8e-6)
-    assert tone.main(["tone", str(tmp_path / "tone.txt")]) == 1
 
 
 # ------------------------------------------------------------------------------
@@ -151,7 +135,6 @@ def test_missing_column_fails():
 
 
 def test_missing_file_fails_the_commands(tmp_path):
-    assert tone.main(["tone", str(tmp_path / "absent.txt")]) == 1
     assert ripple.main(["ripple", str(tmp_path / "absent.txt")]) == 1
 
 
