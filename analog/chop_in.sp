@@ -22,10 +22,4 @@ xpx_n IN PXB OP VDD sg13_lv_pmos w=6u l=0.3u ng=1 as=2.04p ad=2.04p ps=12.68u pd
 xnh OP HOLD  ON VSS sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xph OP HOLDB ON VDD sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* wire loads
-xw_ip IP VSS cparasitic c=5f
-xw_in IN VSS cparasitic c=5f
-xw_op OP VSS cparasitic c=5f
-xw_on ON VSS cparasitic c=5f
-
 .ends chop_in

@@ -20,10 +20,7 @@ GROUPS = [
     ("cdsl_p", "DSP", "GP", 10),
     ("cdsl_n", "DSN", "GN", 10),
 ]
-DUMMIES = 8
-
-# wire-load estimates from the planned common-centroid floorplan, in fF
-WIRES = [("GP", 25), ("GN", 25), ("CIP", 40), ("CIN", 40), ("FBP", 6), ("FBN", 6), ("DSP", 10), ("DSN", 10)]
+DUMMIES = 66
 
 
 def main():
@@ -39,12 +36,9 @@ def main():
         out += ["", f"* {name}, {units} units"]
         for index in range(units):
             out.append(f"x{name}_{index} {top} {bottom} cap_cmim w={UNIT_W_UM}u l={UNIT_L_UM}u")
-    out += ["", f"* dummies around the array"]
+    out += ["", "* dummy ring, both plates on VSS"]
     for index in range(DUMMIES):
         out.append(f"xdummy_{index} VSS VSS cap_cmim w={UNIT_W_UM}u l={UNIT_L_UM}u")
-    out += ["", "* wire loads"]
-    for net, femto in WIRES:
-        out.append(f"xwire_{net.lower()} {net} VSS cparasitic c={femto}f")
     out += ["", ".ends cap_array"]
     print("\n".join(out))
 
