@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tone test unit signoff gmid netlists clean
+.PHONY: all tone test unit signoff layout images gmid netlists clean
 
 # ------------------------------------------------------------------------------
 # Main bench at typical
@@ -26,7 +26,7 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff:
+signoff: layout
 	@mkdir -p build; status=0; \
 	for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config > build/$$(basename $$config .toml).signoff.log 2>&1; \
@@ -38,6 +38,16 @@ signoff:
 	done; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
+
+# ------------------------------------------------------------------------------
+# Drawn cells
+# ------------------------------------------------------------------------------
+
+layout:
+	$(PYTHON) layout/draw.py
+
+images: layout
+	PROJECT_ROOT=$(CURDIR) klayout -zz -r layout/images.py
 
 # ------------------------------------------------------------------------------
 # Generated inputs

@@ -4,7 +4,8 @@ ota_pair bench: transconductance of one side of the current-reuse pair
 * ==============================================================================
 * The tails carry the first stage's 2 uA, and X1P and X1N are held at the
 * level that the stage's CMFB sets at typical. A differential AC drive keeps
-* SP and SN at AC ground, so the current into X1N reads gm1 of one side.
+* SP and SN at AC ground, so the current into X1N reads gm1 of one side, and
+* the current into GP at 100 kHz reads the pair's load on the summing node.
 
 .param vgl = 0.45
 .param vx1 = 0.51
@@ -31,5 +32,8 @@ let gm = abs(real(i(vx1n)))/0.5*1e6
 let gmp = abs(real(i(vx1p)))/0.5*1e6
 echo "gm1_us = $&gm"
 echo "gm1_us = $&gmp"
+ac lin 1 1e5 1e5
+let cgate = abs(imag(i(vgp)))/(2*pi*1e5*0.5)*1e15
+echo "cgate_ff = $&cgate"
 .endc
 .end
