@@ -321,6 +321,9 @@ COLUMNS, ROWS = 19, 12
 PITCH_X, PITCH_Y = 10.0, 13.6
 SIDE = {"GP": ("CIP", "DSP", "FBP"), "GN": ("CIN", "DSN", "FBN")}
 
+# track slot below a row for Cin, Cdsl and Cfb; the Cfb track is shielded by the other two
+SLOT = (0, 2, 1)
+
 
 def cap_floorplan():
     """Bottom-plate net of every active unit, keyed by (column, row) from the top left."""
@@ -329,16 +332,18 @@ def cap_floorplan():
         "GP": [(4, 0), (14, 11), (14, 0), (4, 11), (9, 3), (9, 8), (2, 4), (16, 7), (16, 4), (2, 7)],
         "GN": [(4, 1), (14, 10), (14, 1), (4, 10), (9, 2), (9, 9), (2, 5), (16, 6), (16, 5), (2, 6)],
     }
-    feedback = {"GP": (9, 4), "GN": (9, 5)}
+    # Each Cfb unit sits beside its own bottom-plate bus. From the centre, its track ran 90 um
+    # under the summing-node plates and added 0.5 % to Cfb, so the gain fell by 0.05 dB.
+    feedback = {"GP": (17, 4), "GN": (1, 5)}
     spare = {"GP": (18, 7), "GN": (0, 6)}
     plan = {}
     for row, top in enumerate(row_top):
         cin, cdsl, cfb = SIDE[top]
         for column in range(COLUMNS):
-            place_ = (column, row)
-            if place_ == spare[top]:
+            spot = (column, row)
+            if spot == spare[top]:
                 continue
-            plan[place_] = cfb if place_ == feedback[top] else cdsl if place_ in dsl[top] else cin
+            plan[spot] = cfb if spot == feedback[top] else cdsl if spot in dsl[top] else cin
     return row_top, plan
 
 
@@ -362,11 +367,12 @@ def cap_array():
     tracks = {}
     for (column, row), net in sorted(plan.items()):
         x, y = add_unit(column, row)
-        slot = 2 - SIDE[row_top[row]].index(net)
+        slot = SLOT[SIDE[row_top[row]].index(net)]
         track_top = y + slot_y[slot]
         box(cell, "metal5", x + 3.2, y - 0.6, x + 4.2, track_top - 0.8)
         via_array(cell, "via4", "metal4", "metal5", x + 3.2, track_top - 0.8, x + 4.2, track_top)
         tracks.setdefault((row, net), []).append(x + 3.7)
+        # row ends get half a bridge, so every unit has the same TopMetal1 over its edges
         if (column + 1, row) in plan:
             box(cell, "topmetal1", x + 6.85, y + 2.7, x + PITCH_X + 0.55, y + 4.7)
         else:
@@ -445,7 +451,7 @@ def cap_array():
         bus_x[net] = west - 5.0 - 2.0 * index
     reach = {}
     for (row, net), xs in tracks.items():
-        slot = 2 - SIDE[row_top[row]].index(net)
+        slot = SLOT[SIDE[row_top[row]].index(net)]
         _, y = origin(0, row)
         top_y = y + slot_y[slot]
         bus = bus_x[net]
