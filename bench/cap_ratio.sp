@@ -73,16 +73,16 @@ let ratio_p = 20*log10($cinp/$cfbp)
 let ratio_n = 20*log10($cinn/$cfbn)
 let cin_pf = $cinp*1e12
 let cfb_ff = $cfbp*1e15
+let cin_n_pf = $cinn*1e12
+let cfb_n_ff = $cfbn*1e15
 let cdsl_pf = $cdslp*1e12
 let cp_array_ff = cload*1e15
 echo "ratio_db = $&ratio_p"
 echo "ratio_db = $&ratio_n"
 echo "cin_pf = $&cin_pf"
 echo "cfb_ff = $&cfb_ff"
-let cinn_pf = $cinn*1e12
-let cfbn_ff = $cfbn*1e15
-echo "cin_n_pf = $&cinn_pf"
-echo "cfb_n_ff = $&cfbn_ff"
+echo "cin_n_pf = $&cin_n_pf"
+echo "cfb_n_ff = $&cfb_n_ff"
 echo "cdsl_pf = $&cdsl_pf"
 echo "cp_array_ff = $&cp_array_ff"
 .endc
