@@ -14,10 +14,5 @@ xmp_n X1P GN SP SP sg13_lv_pmos w=50u l=2u ng=5 as=17p ad=17p ps=100.7u pd=100.7
 xmn_p X1N GP SN VSS sg13_lv_nmos w=10u l=10u ng=2 as=3.4p ad=3.4p ps=20.7u pd=20.7u
 xmn_n X1P GN SN VSS sg13_lv_nmos w=10u l=10u ng=2 as=3.4p ad=3.4p ps=20.7u pd=20.7u
 
-* wire loads
-xw_sp  SP  VSS cparasitic c=5f
-xw_sn  SN  VSS cparasitic c=5f
-xw_x1p X1P VSS cparasitic c=5f
-xw_x1n X1N VSS cparasitic c=5f
 
 .ends ota_pair
