@@ -49,15 +49,14 @@ xsu   PB   SU  NB   VSS sg13_lv_nmos w=1u    l=1u  ng=1 as=0.34p ad=0.34p ps=2.6
 * VG level
 * ------------------------------------------------------------------------------
 
-* VG is a VGS plus twice the Rb drop, so it follows the NMOS threshold and
-* stays between 0.45 and 0.48 V over the corners.
+* VG follows the X1 level, which is the stage-2 driver string's Vgs at 250 nA,
+* because the first-stage window between the pair sources is narrowest at
+* ff_hot. A wider copy of that string sits 40 to 80 mV below the level, which
+* centres X1 between the NMOS cascodes and the PMOS pair at every corner.
+* gm/ID 9 at L 10u (tt, 0.7 uA/um), 250 nA
 xp3  VG  PB  VDD VDD sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xrg0 VG  RG1 VSS rhigh w=0.5u l=54u
-xrg1 RG1 RG2 VSS rhigh w=0.5u l=54u
-xrg2 RG2 RG3 VSS rhigh w=0.5u l=54u
-xrg3 RG3 VGD VSS rhigh w=0.5u l=54u
-* unit diode, gm/ID 18 at L 4u as for NB
-xn3  VGD VGD VSS VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xga  VG  VG  VGM VSS sg13_lv_nmos w=0.35u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xgb  VGM VG  VSS VSS sg13_lv_nmos w=0.35u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ------------------------------------------------------------------------------
 * Decoupling
@@ -73,6 +72,7 @@ xcp  VDD PB  cap_cmim w=18u l=18u
 xw_nb NB VSS cparasitic c=5f
 xw_pb PB VSS cparasitic c=5f
 xw_vg VG VSS cparasitic c=5f
+xw_vgm VGM VSS cparasitic c=2f
 xw_rs RS VSS cparasitic c=5f
 xw_su SU VSS cparasitic c=5f
 

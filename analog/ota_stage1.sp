@@ -2,7 +2,7 @@
 * ota_stage1.sp  first-stage tails, replica level and CT CMFB
 * ==============================================================================
 
-.subckt ota_stage1 VDD VSS NB PB SP SN X1P X1N
+.subckt ota_stage1 VDD VSS NB PB GP GN SP SN DNP DNN X1P X1N S1P S1N
 
 * ------------------------------------------------------------------------------
 * Tails
@@ -17,9 +17,37 @@ xtp     SP    PB    VDD  VDD  sg13_lv_pmos w=2u l=4u ng=1 m=4 as=0.68p ad=0.68p 
 * X1 by a few millivolts only.
 xtc     SP    CTL   VDD  VDD  sg13_lv_pmos w=2u l=4u ng=1 m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* bottom tail: 8 NB units, 2 uA
+* bottom tail: 9 NB units, 2 uA for the pairs and 250 nA for the VCN replica
 * gm/ID 17 at L 4u (tt, 0.25 uA/um), 250 nA a unit
-xtn     SN    NB    VSS  VSS  sg13_lv_nmos w=1u l=4u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtn     SN    NB    VSS  VSS  sg13_lv_nmos w=1u l=4u ng=1 m=9 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ------------------------------------------------------------------------------
+* NMOS cascodes
+* ------------------------------------------------------------------------------
+
+* The NMOS pair alone has gm/gds near 50 at any length, which held the stage
+* to about 36 dB. The cascodes lift its branch well above the PMOS pair's ro.
+* gm/ID 26 at L 2u (tt, 0.1 uA/um), 1 uA
+xcp     X1P   VCN   DNP  VSS  sg13_lv_nmos w=10u l=2u ng=2 as=3.4p ad=3.4p ps=20.7u pd=20.7u
+xcn     X1N   VCN   DNN  VSS  sg13_lv_nmos w=10u l=2u ng=2 as=3.4p ad=3.4p ps=20.7u pd=20.7u
+
+* VCN sits one replica Vgs above SN, which leaves the pair about 0.15 V of Vds
+* at every corner. The replica current returns through the ninth tail unit.
+* replica gm/ID 11 at L 10u (tt, 0.42 uA/um), 250 nA
+xvp     VCN   PB    VDD  VDD  sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvr     VCN   VCN   SN   VSS  sg13_lv_nmos w=0.6u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* ------------------------------------------------------------------------------
+* Neutralization
+* ------------------------------------------------------------------------------
+
+* X1 carries the stage-2 offset as a square wave at the chopping frequency,
+* and the PMOS pair's Cgd puts it back on GP and GN, where it is demodulated
+* as input offset. A cap from each gate to the other side's output cancels
+* it. At 5.5u it is somewhat above Cgd and also takes out part of the pairs'
+* output-conductance term, which leaves ff_hot the worst corner.
+xcnp    GP    X1P   cap_cmim w=5.5u l=5.5u
+xcnn    GN    X1N   cap_cmim w=5.5u l=5.5u
 
 * ------------------------------------------------------------------------------
 * Replica of one stage-2 driver string
@@ -41,8 +69,8 @@ xct     CS    NB    VSS  VSS  sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2
 
 * sense devices, 62.5 nA each
 * gm/ID 23 at L 2u (tt, 0.06 uA/um)
-xsp     DA    X1P   CS   VSS  sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsn     DA    X1N   CS   VSS  sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsp     DA    S1P   CS   VSS  sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsn     DA    S1N   CS   VSS  sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsr     CTL   VREF  CS   VSS  sg13_lv_nmos w=1u l=2u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * loads, PB-unit geometry so that CTL mirrors 1:8 into the tail
@@ -54,5 +82,6 @@ xw_vref VREF VSS cparasitic c=5f
 xw_ctl  CTL  VSS cparasitic c=5f
 xw_cs   CS   VSS cparasitic c=5f
 xw_da   DA   VSS cparasitic c=5f
+xw_vcn  VCN  VSS cparasitic c=5f
 
 .ends ota_stage1

@@ -34,8 +34,8 @@ xpseudo  VDD 0 GP GN VG OUTP OUTN LO HI pseudo_res
 xchop_fb VDD 0 OUTN OUTP FBP FBN HI LO chopper
 
 * OTA, P1 held high
-xpair    VDD 0 GP GN SP SN X1P X1N            ota_pair
-xstage1  VDD 0 NB PB SP SN S1P S1N            ota_stage1
+xpair    VDD 0 GP GN SP SN X1P X1N DNP DNN              ota_pair
+xstage1  VDD 0 NB PB GP GN SP SN DNP DNN X1P X1N S1P S1N ota_stage1
 xchop_dm VDD 0 X1P X1N X2P X2N HI LO          chopper
 xstage2  VDD 0 NB PB X2P X2N OUTP OUTN CMCS   ota_stage2
 xcmfb    VDD 0 NB PB OUTP OUTN VCM CMCF HI LO LO HI  cmfb

@@ -5,8 +5,8 @@
 * The loop is broken at the OTA inputs by Middlebrook's double injection: a
 * series voltage source and a shunt current source, each driven differentially
 * in its own AC run, give T = (Tv Ti - 1)/(Tv + Ti + 2) with both sides loaded.
-
-.include analog/ota.sp
+* The OTA is built from its cells, wired as in ota.sp, so that a third source
+* can sit in series with the second stage's input.
 
 * ------------------------------------------------------------------------------
 * Supplies, references, static clocks
@@ -21,26 +21,31 @@ vlo   LO  0 0
 * Amplifier in its feedback network
 * ------------------------------------------------------------------------------
 
-rsp   VCM INP 5k
-rsn   VCM INN 5k
+vep   EP  VCM 0 ac 0
+ven   EN  VCM 0 ac 0
+rsp   EP  INP 5k
+rsn   EN  INN 5k
 
 * chop_in straight, CMFB in P1, servo plates at VCM
 xbias    VDD 0 NB PB VG bias
 xchop_in VDD 0 INP INN CIP CIN HI LO LO HI LO HI chop_in
 xcaps    CIP CIN FBP FBN VCM VCM GPA GNA 0 cap_array
 xpseudo  VDD 0 GPA GNA VG OUTP OUTN LO HI pseudo_res
-xota     VDD 0 NB PB GPO GNO OUTP OUTN VCM HI LO HI LO LO HI ota
 xchop_fb VDD 0 OUTN OUTP FBP FBN HI LO chopper
 
-* DC paths for .op only, each corner far below the loop crossover
-* The summing nodes carry over 2000 S of MIM series resistance against the
-* 0.2 pS of the pseudo-resistors, which leaves .op numerically singular there,
-* so 1 Gohm to VG defines them (input corner near 15 Hz). Cfb passes no DC
-* either, and the open-loop OTA would then park its outputs wherever the
+* OTA, chop_dm straight, CMFB in P1
+xpair    VDD 0 GPO GNO SP SN X1P X1N DNP DNN            ota_pair
+xstage1  VDD 0 NB PB GPO GNO SP SN DNP DNN X1P X1N X1P X1N ota_stage1
+xchop_dm VDD 0 X1P X1N X2P X2N HI LO                    chopper
+vs2_p    X2S X2P 0 ac 0
+vs2_n    X2T X2N 0 ac 0
+xstage2  VDD 0 NB PB X2S X2T OUTP OUTN CMC              ota_stage2
+xcmfb    VDD 0 NB PB OUTP OUTN VCM CMC HI LO LO HI      cmfb
+
+* DC path for .op only
+* Cfb passes no DC, and the open-loop OTA would park its outputs wherever the
 * solver tolerance puts them, so 100 Gohm across each Cfb closes the
-* differential loop at DC with the same gain of 100 (corner near 20 Hz).
-rdc_p GPA VG  1g
-rdc_n GNA VG  1g
+* differential loop at DC against the pseudo-resistors (corner near 20 Hz).
 rfb_p FBP GPA 100g
 rfb_n FBN GNA 100g
 
@@ -63,6 +68,11 @@ iinj_n 0   GNY 0 ac 0
 
 .control
 set num_threads=1
+
+* Newton fails at ss_cold with the default gmin of 1 pS, and the transient
+* fallback leaves the output common mode 20 mV off. 1 fS converges at every
+* corner and is far below the pseudo-resistors' 2 nS.
+option gmin=1e-15
 save v(OUTP) v(OUTN) v(VCM) v(GPX) v(GNX) v(GPY) v(GNY) i(vret_p) i(vret_n) i(vfwd_p) i(vfwd_n)
 
 op
@@ -77,6 +87,7 @@ echo "info: output cm error $&vocm V, differential $&vodm V"
 * voltage injection
 ac dec 20 0.1 100meg
 let tv = -(v(GPX) - v(GNX))/(v(GPY) - v(GNY))
+set pv = $curplot
 
 * current injection
 alter @vinj_p[acmag] = 0
@@ -85,20 +96,51 @@ alter @iinj_p[acmag] = 0.5
 alter @iinj_n[acmag] = -0.5
 ac dec 20 0.1 100meg
 let ti = (i(vret_p) - i(vret_n))/(i(vfwd_p) - i(vfwd_n))
+set pi = $curplot
 
-let t  = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+* electrode source
+alter @iinj_p[acmag] = 0
+alter @iinj_n[acmag] = 0
+alter @vep[acmag] = 0.5
+alter @ven[acmag] = -0.5
+ac dec 20 0.1 100meg
+let vo = v(OUTP) - v(OUTN)
+set pe = $curplot
+
+* series source at the second stage's input
+* Both sources sit in the same closed loop, so the ratio of their outputs is
+* the first stage's gain as the second stage's offset sees it from the
+* electrodes. It counts the summing-node attenuation and the coupling from
+* X1 back to GP, and it is read at 1 kHz, where the summing nodes are
+* capacitive as they are at the chopping frequency.
+alter @vep[acmag] = 0
+alter @ven[acmag] = 0
+alter @vs2_p[acmag] = 0.5
+alter @vs2_n[acmag] = -0.5
+ac dec 20 0.1 100meg
+let a1 = {$pe}.vo/(v(OUTP) - v(OUTN))
+
+let t  = ({$pv}.tv*{$pi}.ti - 1)/({$pv}.tv + {$pi}.ti + 2)
 
 * unity crossing, interpolated on log frequency
 let tdb  = db(t)
 let tph  = 180/pi*cph(t)
+let a1db = db(a1)
 let fr   = real(frequency)
 let kc   = -1
+let k10  = -1
+let k1k  = -1
 let k    = 0
 let nf   = length(fr) - 1
 while k lt nf
-  if (tdb[k] ge 0) and (tdb[k+1] lt 0)
+  if (tdb[k] ge 0) and (tdb[k+1] lt 0) and (kc lt 0)
     let kc = k
-    break
+  end
+  if (fr[k] le 10) and (fr[k+1] gt 10)
+    let k10 = k
+  end
+  if (fr[k] le 1000) and (fr[k+1] gt 1000)
+    let k1k = k
   end
   let k = k + 1
 end
@@ -112,9 +154,28 @@ if kc ge 0
   set pmt = $&pmt
 end
 
+* figures at 10 Hz and 1 kHz, interpolated on log frequency
+set fok = 0
+if (k10 ge 0) and (k1k ge 0)
+  let x10  = ln(10/fr[k10])/ln(fr[k10+1]/fr[k10])
+  let x1k  = ln(1000/fr[k1k])/ln(fr[k1k+1]/fr[k1k])
+  let t10  = tdb[k10] + x10*(tdb[k10+1] - tdb[k10])
+  let t1k  = tdb[k1k] + x1k*(tdb[k1k+1] - tdb[k1k])
+  let g1   = a1db[k1k] + x1k*(a1db[k1k+1] - a1db[k1k])
+  set fok = 1
+  set t10 = $&t10
+  set t1k = $&t1k
+  set g1  = $&g1
+end
+
 if ($sane eq 1) and ($tok eq 1)
   echo "pm_deg = $pmt"
   echo "fc_hz = $fct"
+end
+if ($sane eq 1) and ($fok eq 1)
+  echo "stage1_gain_db = $g1"
+  echo "t10_db = $t10"
+  echo "t1k_db = $t1k"
 end
 .endc
 
