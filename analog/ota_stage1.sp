@@ -17,9 +17,9 @@ xtp     SP    PB    VDD  VDD  sg13_lv_pmos w=2u l=4u ng=1 m=4 as=0.68p ad=0.68p 
 * X1 by a few millivolts only.
 xtc     SP    CTL   VDD  VDD  sg13_lv_pmos w=2u l=4u ng=1 m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* bottom tail: 9 NB units, 2 uA for the pairs and 250 nA for the VCN replica
+* bottom tail: 8 NB units, 2 uA
 * gm/ID 17 at L 4u (tt, 0.25 uA/um), 250 nA a unit
-xtn     SN    NB    VSS  VSS  sg13_lv_nmos w=1u l=4u ng=1 m=9 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtn     SN    NB    VSS  VSS  sg13_lv_nmos w=1u l=4u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ------------------------------------------------------------------------------
 * NMOS cascodes
@@ -31,11 +31,13 @@ xtn     SN    NB    VSS  VSS  sg13_lv_nmos w=1u l=4u ng=1 m=9 as=0.34p ad=0.34p 
 xcp     X1P   VCN   DNP  VSS  sg13_lv_nmos w=10u l=2u ng=2 as=3.4p ad=3.4p ps=20.7u pd=20.7u
 xcn     X1N   VCN   DNN  VSS  sg13_lv_nmos w=10u l=2u ng=2 as=3.4p ad=3.4p ps=20.7u pd=20.7u
 
-* VCN sits one replica Vgs above SN, which leaves the pair about 0.15 V of Vds
-* at every corner. The replica current returns through the ninth tail unit.
-* replica gm/ID 11 at L 10u (tt, 0.42 uA/um), 250 nA
-xvp     VCN   PB    VDD  VDD  sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xvr     VCN   VCN   SN   VSS  sg13_lv_nmos w=0.6u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* VCN sits one replica Vgs above SN, which leaves the pair 0.10 to 0.17 V of
+* Vds over the corners. The replica's 125 nA returns through the bottom tail,
+* which keeps the stage inside its 2.5 uA. A 62 nA replica left the loop
+* bench without an operating point at ff_hot.
+* replica gm/ID 11 at L 10u (tt, 0.42 uA/um), 125 nA from half a PB unit
+xvp     VCN   PB    VDD  VDD  sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xvr     VCN   VCN   SN   VSS  sg13_lv_nmos w=0.3u l=10u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 
 * ------------------------------------------------------------------------------
 * Neutralization

@@ -73,7 +73,7 @@ set num_threads=1
 * fallback leaves the output common mode 20 mV off. 1 fS converges at every
 * corner and is far below the pseudo-resistors' 2 nS.
 option gmin=1e-15
-save v(OUTP) v(OUTN) v(VCM) v(GPX) v(GNX) v(GPY) v(GNY) i(vret_p) i(vret_n) i(vfwd_p) i(vfwd_n)
+save v(GPA) v(GNA) v(VG) v(OUTP) v(OUTN) v(VCM) v(GPX) v(GNX) v(GPY) v(GNY) i(vret_p) i(vret_n) i(vfwd_p) i(vfwd_n)
 
 op
 let vocm  = (v(OUTP) + v(OUTN))/2 - v(VCM)
@@ -83,6 +83,12 @@ if (abs(vocm) lt 0.02) and (abs(vodm) lt 0.02)
   set sane = 1
 end
 echo "info: output cm error $&vocm V, differential $&vodm V"
+
+* gate leakage across the pseudo-resistors
+let gpshift = 1000*(v(GPA) - v(VG))
+let gnshift = 1000*(v(GNA) - v(VG))
+set gpshift = $&gpshift
+set gnshift = $&gnshift
 
 * voltage injection
 ac dec 20 0.1 100meg
@@ -174,6 +180,8 @@ if ($sane eq 1) and ($tok eq 1)
 end
 if ($sane eq 1) and ($fok eq 1)
   echo "stage1_gain_db = $g1"
+  echo "gp_shift_mv = $gpshift"
+  echo "gn_shift_mv = $gnshift"
   echo "t10_db = $t10"
   echo "t1k_db = $t1k"
 end

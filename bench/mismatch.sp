@@ -6,8 +6,7 @@
 .include analog/ota.sp
 .include analog/ccia.sp
 
-.param vcm  = {vdd/2}
-.param eoff = 0
+.param vcm = {vdd/2}
 
 * ------------------------------------------------------------------------------
 * Supplies and references
@@ -38,16 +37,29 @@ xdut VDD VSS INP INN VCM CLK SERVO_ON RST_N OUTP OUTN ccia
 coutp OUTP 0 2p
 coutn OUTN 0 2p
 
-.include bench/clock_state.inc
-.include bench/preset.inc
+* ------------------------------------------------------------------------------
+* Presets
+* ------------------------------------------------------------------------------
+* In the operating point the choppers are static and Cfb passes no DC, so
+* nothing holds the differential output, and a sample with some offset would
+* start railed. The outputs and the servo outputs are preset to VCM. GP and
+* GN take their own operating point, leakage shift included, and every other
+* node settles around the presets.
+.ic v(OUTP)={vcm} v(OUTN)={vcm}
+.ic v(xdut.sop)={vcm} v(xdut.son)={vcm}
 
+.include bench/clock_state.inc
 
 .control
 set wr_singlescale
 set wr_vecnames
-save outp outn
+save outp outn xdut.gp xdut.gn xdut.vg
+
+* The default gmin of 1 pS let some samples stop with "timestep too small"
+* at the first chopping edge. 1 fS is far below the pseudo-resistors' 2 nS.
+option gmin=1e-15
 tran 20n 0.4m 0 50n
-wrdata mismatch.txt v(outp) v(outn)
+wrdata mismatch.txt v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.vg)
 .endc
 
 .end

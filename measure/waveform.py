@@ -114,6 +114,25 @@ def ripple_figures(time, output, period, periods, gain):
     return offset_uv, ripple_mvpp
 
 
+def period_means(time, signal, period, periods):
+    """Mean of a waveform over each of its last whole periods, oldest first."""
+    if periods < 1 or period <= 0:
+        raise MeasurementError("period means need a period and at least one whole period")
+    stop = time[-1]
+    grid, (values,) = window(time, [signal], stop - periods * period, stop)
+    if values.size % periods:
+        raise MeasurementError(f"{values.size} points do not split into {periods} periods")
+    return values.reshape(periods, -1).mean(axis=1)
+
+
+def baseband_change(time, signal, period, periods):
+    """Mean over the last period less the mean over the first, across the last whole periods."""
+    if periods < 2:
+        raise MeasurementError("a change needs at least two periods")
+    means = period_means(time, signal, period, periods)
+    return float(means[-1] - means[0])
+
+
 # ------------------------------------------------------------------------------
 # Noise
 # ------------------------------------------------------------------------------

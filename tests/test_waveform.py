@@ -9,8 +9,9 @@ import numpy as np
 import pytest
 
 from measure import ripple, tone
-from measure.waveform import (MeasurementError, band_rms_uv, chopped_noise_uvrms, floor_density,
-                              harmonics, read_wrdata, ripple_figures, tone_figures, window)
+from measure.waveform import (MeasurementError, band_rms_uv, baseband_change, chopped_noise_uvrms,
+                              floor_density, harmonics, period_means, read_wrdata, ripple_figures,
+                              tone_figures, window)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -18,6 +19,12 @@ CASES = Path(__file__).parent / "cases"
 def write_wrdata(path, time, outp, outn, current=-8e-6):
     rows = "\n".join(f" {t:.12e} {p:.12e} {n:.12e} 1.2 {current:.6e}" for t, p, n in zip(time, outp, outn))
     path.write_text(" time v(outp) v(outn) v(vdd) i(vdd)\n" + rows + "\n")
+
+
+def write_mismatch(path, time, outp, outn, gp, gn, vg, names=("v(xdut.gp)", "v(xdut.gn)", "v(xdut.vg)")):
+    columns = np.column_stack([time, outp, outn, gp, gn, vg])
+    rows = "\n".join(" " + " ".join(f"{value:.12e}" for value in row) for row in columns)
+    path.write_text(" time v(outp) v(outn) " + " ".join(names) + "\n" + rows + "\n")
 
 
 # ------------------------------------------------------------------------------
@@ -104,11 +111,66 @@ def test_ripple_window_too_long_is_refused():
 def test_ripple_command_reads_file(tmp_path, capsys):
     time = np.linspace(0, 0.6e-3, 60001)
     half = triangle(time, 10e-6, 20e-3) / 2
-    write_wrdata(tmp_path / "mismatch.txt", time, 0.6 + half + 1e-3, 0.6 - half)
+    vg = 0.45 + 0 * time
+    write_mismatch(tmp_path / "mismatch.txt", time, 0.6 + half + 1e-3, 0.6 - half, vg + 3e-3, vg - 2e-3, vg)
     assert ripple.main(["ripple", str(tmp_path / "mismatch.txt")]) == 0
     printed = capsys.readouterr().out
     assert "offset_uv = 10.0" in printed
     assert "ripple_mvpp = 20.0" in printed or "ripple_mvpp = 19.9" in printed
+    assert "gpgn_change_uv = 0.000" in printed
+    assert "gp_shift_mv = 3.0000" in printed
+    assert "gn_shift_mv = -2.0000" in printed
+
+
+# ------------------------------------------------------------------------------
+# Summing nodes
+# ------------------------------------------------------------------------------
+
+def square(time, period, amplitude):
+    return amplitude * np.sign(np.sin(2 * math.pi * time / period + 0.1))
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_change_of_a_ramp_under_chopping_ripple(sign):
+    # 1 uV a period for 20 periods, read from the first to the last period
+    time = np.linspace(0, 0.4e-3, 40001)
+    signal = sign * 0.1 * time + square(time, 10e-6, 2e-3)
+    assert baseband_change(time, signal, 10e-6, 20) == pytest.approx(sign * 19e-6, abs=0.2e-6)
+
+
+def test_period_means_are_oldest_first():
+    time = np.linspace(0, 0.4e-3, 40001)
+    means = period_means(time, 10.0 * time, 10e-6, 20)
+    assert means[0] < means[-1]
+    assert means[-1] - means[0] == pytest.approx(10.0 * 19 * 10e-6, rel=0.01)
+
+
+def test_change_needs_two_periods():
+    time = np.linspace(0, 0.4e-3, 40001)
+    with pytest.raises(MeasurementError):
+        baseband_change(time, time, 10e-6, 1)
+
+
+@pytest.mark.parametrize("gp_shift, gn_shift", [(4e-3, -1e-3), (-1e-3, 4e-3)])
+def test_shifts_and_change_are_read_per_node(tmp_path, capsys, gp_shift, gn_shift):
+    # GP ramps by 5 uV over 0.4 ms, so the last 20 periods see 2.375 uV of
+    # change between their first and last period, and a mean 3.75 uV high
+    time = np.linspace(0, 0.4e-3, 40001)
+    vg = 0.47 + 0 * time
+    ramp = 5e-6 * time / 0.4e-3
+    write_mismatch(tmp_path / "mismatch.txt", time, 0.6 + 0 * time, 0.6 + 0 * time,
+                   vg + gp_shift + ramp, vg + gn_shift, vg)
+    assert ripple.main(["ripple", str(tmp_path / "mismatch.txt")]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["gp_shift_mv"]) == pytest.approx(gp_shift * 1e3 + 3.75e-3, abs=2e-4)
+    assert float(printed["gn_shift_mv"]) == pytest.approx(gn_shift * 1e3, abs=2e-4)
+    assert float(printed["gpgn_change_uv"]) == pytest.approx(2.375, abs=0.01)
+
+
+def test_ripple_command_needs_the_summing_nodes(tmp_path):
+    time = np.linspace(0, 0.6e-3, 60001)
+    write_wrdata(tmp_path / "mismatch.txt", time, 0.6 + 0 * time, 0.6 + 0 * time)
+    assert ripple.main(["ripple", str(tmp_path / "mismatch.txt")]) == 1
 
 
 # ------------------------------------------------------------------------------
