@@ -52,6 +52,13 @@ rfb_n FBN GNA 100g
 cl_p  OUTP 0 2p
 cl_n  OUTN 0 2p
 
+* Newton starts from the typical levels, which keeps it away from the bias
+* loop's zero-current state and the nA stacks of the pseudo-resistor drive.
+.nodeset v(NB)=0.27 v(PB)={vdd-0.43} v(VG)=0.47 v(GPA)=0.47 v(GNA)=0.47
+.nodeset v(SP)=0.79 v(SN)=0.21 v(DNP)=0.34 v(DNN)=0.34 v(X1P)=0.52 v(X1N)=0.52
+.nodeset v(OUTP)={vdd/2} v(OUTN)={vdd/2} v(CMC)={vdd-0.43}
+.nodeset v(xpseudo.vpr)=0.2 v(xstage1.vcn)=0.58
+
 * ------------------------------------------------------------------------------
 * Loop break at GP and GN
 * ------------------------------------------------------------------------------
@@ -69,17 +76,25 @@ iinj_n 0   GNY 0 ac 0
 .control
 set num_threads=1
 
-* Newton fails at ss_cold with the default gmin of 1 pS, and the transient
-* fallback leaves the output common mode 20 mV off. 1 fS converges at every
-* corner and is far below the pseudo-resistors' 2 nS.
+* Newton often fails here, and ngspice's default fallback, a 10 us
+* transient, leaves the summing nodes far from their level, because the
+* pseudo-resistors hold them with a time constant of milliseconds. A gmin of
+* 1 fS, far below the pseudo-resistors' 2 nS, converges at most corners. When
+* the summing nodes still come out more than 20 mV from VG, the operating
+* point is taken again from a 20 ms transient, which is slow but settles.
 option gmin=1e-15
-save v(GPA) v(GNA) v(VG) v(OUTP) v(OUTN) v(VCM) v(GPX) v(GNX) v(GPY) v(GNY) i(vret_p) i(vret_n) i(vfwd_p) i(vfwd_n)
-
 op
+let vgerr = abs((v(GPA) + v(GNA))/2 - v(VG))
+if vgerr gt 0.02
+  echo "info: summing nodes $&vgerr V from VG after Newton, operating point taken from a 20 ms transient"
+  optran 0 0 0 1u 20m 0
+  op
+end
 let vocm  = (v(OUTP) + v(OUTN))/2 - v(VCM)
 let vodm  = v(OUTP) - v(OUTN)
+let vgerr = abs((v(GPA) + v(GNA))/2 - v(VG))
 set sane = 0
-if (abs(vocm) lt 0.02) and (abs(vodm) lt 0.02)
+if (abs(vocm) lt 0.02) and (abs(vodm) lt 0.02) and (vgerr lt 0.02)
   set sane = 1
 end
 echo "info: output cm error $&vocm V, differential $&vodm V"

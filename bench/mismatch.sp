@@ -55,9 +55,14 @@ set wr_singlescale
 set wr_vecnames
 save outp outn xdut.gp xdut.gn xdut.vg
 
-* The default gmin of 1 pS let some samples stop with "timestep too small"
-* at the first chopping edge. 1 fS is far below the pseudo-resistors' 2 nS.
+* The clockgen flops keep Newton from converging, so ngspice takes the
+* operating point from a short transient, in which no .ic holds. That
+* transient stopped with "timestep too small" in some samples unless the
+* supplies ramp over 1 us in it. The default gmin of 1 pS let other samples
+* stop at the first chopping edge, and 1 fS is far below the pseudo-resistors'
+* 2 nS.
 option gmin=1e-15
+optran 1 1 1 50n 20u 1u
 tran 20n 0.4m 0 50n
 wrdata mismatch.txt v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.vg)
 .endc
