@@ -189,3 +189,93 @@ the fix are given, and the fix is in the netlists.
        2026-12-25. CH and CHB edges slow from 0.5 to 1.5 ns at tt, so RSTQ,
        which falls on the CH edge at which CHB falls, reaches the hold flop
        through two long-channel inverters to keep its hold margin.
+
+2. Failures of the corner and mismatch work
+===========================================
+
+The rows below were met while the first stage, the summing-node bias, the
+servo and the drawn core were reworked. Figures name the ``signoff sim``
+run (bench and corner) that showed them, all of 2026-12-25.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 42 42
+
+   * - Block
+     - Failure and cause
+     - Fix
+   * - ota_pair, ota_stage1
+     - The first stage's gain was about 36 dB at tt, ss_cold and ss_hot.
+       The NMOS input pair's gm/gds is about 50 at any channel length, and
+       it sets the output resistance of the current-reuse stage.
+     - The NMOS pair drains into cascodes in ota_stage1 (10u/2u), whose
+       gate comes from a 125 nA replica on SN. ``loop`` reads
+       ``stage1_gain_db`` of 60.8 dB at tt and 47.7 dB at ff_hot.
+   * - ota_stage1, bias
+     - The gain collapsed to 23 dB at ff_hot. The X1 level sat at 0.61 V
+       and SP at 0.75 V, which left the PMOS pair 0.14 V.
+     - VG is a wider copy of the stage-2 driver string and follows the X1
+       level 40 to 80 mV below it.
+   * - ota_pair
+     - With the cascodes in, the transfer of a source at stage 2's input to
+       the electrodes was still only 46 dB at tt and 42 dB at ff_hot.
+       Stage 2's offset, which X1 carries as a chopped square wave,
+       reached GP through the PMOS pair's Cgd.
+     - Cross-coupled 5.5 um cap_cmim capacitors from GP and GN to the
+       opposite X1 cancel that Cgd.
+   * - pseudo_res
+     - The summing nodes were held through about 1 Tohm against about
+       20 pA of gate leakage.
+     - Eight 0.5u/10u PMOS in series a side, wells at VG, with their gate
+       drive from a diode copy fed by a 24 nA sink. The resistance is
+       0.24 Gohm at tt, 0.47 at ss_cold, 0.35 at ss_hot and 0.11 Gohm at
+       ff_hot, and ``loop`` reads the leakage shift of GP as 0.58 mV at tt
+       and -3.7 mV at ff_hot.
+   * - loop
+     - At ff_hot and ss_cold GP came out at 0.69 V, or the output common
+       mode 20 mV off, because Newton failed and ngspice fell back to its
+       10 us transient.
+     - Typical-level ``.nodeset`` lines, gmin of 1 fS, and a 20 ms
+       settling transient when GP is still more than 20 mV from VG.
+   * - mismatch
+     - With GP and GN from the operating point, 6 of 24 samples stopped,
+       five in ngspice's fallback transient with "timestep too small" and
+       one at 312 us. The clockgen flip-flops stop Newton from converging,
+       so no ``.ic`` holds, and most samples start in hold. When hold is
+       released the Cin plates jump to VCM and move GP and GN together by
+       60 to 110 mV, which decays through the pseudo-resistors over 1 to
+       5 ms, and the pseudo-resistors' mismatch turns it into a GP - GN
+       change of up to 400 uV.
+     - The fallback transient ramps the supplies over 1 us, which passes
+       the sample that stopped first. The common-mode step at the release
+       of hold is open, and chop_in should hold the Cin plates at VCM
+       during hold.
+   * - cap_array
+     - Cfb extracted 0.5 % high, so the extracted gain was 40.116 dB
+       against 40.172 dB. With Cfb at the centre, its track ran about
+       90 um beside the summing-node top plates.
+     - Each Cfb unit sits beside its own bottom-plate bus, which gives
+       40.173 dB. The single Cfb unit is then about 80 um from the array's
+       centre.
+   * - cap_array
+     - Magic reported an untied substrate node of about 140 fF to each of
+       CIP and CIN.
+     - A substrate tie stacked up to the dummy ring's Metal5.
+   * - ota_pair layout
+     - The dummies' pSD sat 0.24 um from the devices' pSD (rule pSD.b),
+       and LVS found VDD without a label.
+     - One pSD over the whole PMOS row, and a labelled VDD strip.
+   * - servo
+     - A new servo was tried: a 10 nA NMOS pair whose outputs are divided
+       by source-degenerated pA mirrors, a chopped two-stage Miller
+       integrator, and class-AB unity-gain buffers (69 MOS). Its buffers
+       settled each edge's step to 1 mV in 0.355 to 0.39 us at tt, ss_hot
+       and ff_hot, but the whole amplifier's operating point no longer
+       converged, so ``tone`` lost its presets and read -3.4 dB at tt.
+       The integrator's input chopper swapped its gates across about
+       2 mV and moved 1.4 to 2.5 pA between the integrating nodes, the
+       buffers' small NMOS mirrors gave 12.2 uVrms of baseband noise at the
+       input at tt, the output common-mode loop had 37.8 degrees, and
+       ss_cold had no operating point.
+     - Not adopted. The working integrator is kept for now, and the
+       attempt is listed as the first of the servo's recorded attempts.
