@@ -201,7 +201,7 @@ def chop_in():
 # ota_pair
 # ==============================================================================
 
-def pair_row(cell, kind, size, y, sources):
+def pair_row(cell, kind, size, y, sources, drains):
     """One ABBA row of a pair with a dummy at each end. Returns its extent in x."""
     fingers = size["fingers"]
     finger_w = size["w"] / fingers
@@ -214,7 +214,8 @@ def pair_row(cell, kind, size, y, sources):
     gap = 0.6
     x_main = dummy_width + gap
 
-    # finger order ABBA: A is the device on GP, B the one on GN
+    # finger order ABBA: A is the device on GP and drains to drains[0],
+    # B the one on GN and drains to drains[1]
     order = "".join("ABBA" for _ in range(fingers // 2))
     strips, polys = place(cell, main, x_main, y)
     strip_nets = []
@@ -224,11 +225,11 @@ def pair_row(cell, kind, size, y, sources):
         if before and after and before != after:
             strip_nets.append(sources)
         else:
-            strip_nets.append("X1N" if (before or after) == "A" else "X1P")
+            strip_nets.append(drains[0] if (before or after) == "A" else drains[1])
 
     # drain and source buses over the fingers
     top = y + finger_w
-    bus_y = {"X1N": y + 0.8, sources: y + finger_w / 2, "X1P": top - 0.8}
+    bus_y = {drains[0]: y + 0.8, sources: y + finger_w / 2, drains[1]: top - 0.8}
     for net, (x0, _, x1, _) in zip(strip_nets, strips):
         via1(cell, (x0 + x1) / 2, bus_y[net])
 
@@ -260,37 +261,37 @@ def pair_row(cell, kind, size, y, sources):
 def ota_pair():
     cell = gdstk.Cell("ota_pair")
     left = -7.0
-    connector_x = {"X1N": -6.5, "X1P": -5.0, "GP": -3.5, "GN": -2.0}
+    connector_x = {"GP": -3.5, "GN": -2.0}
+    drain_x = left + 0.5
 
-    # NMOS row on its substrate ties
-    n_right, n_end, n_bus, n_gates = pair_row(cell, "nmos", OTA_PAIR["nmos"], 0.0, "SN")
+    # NMOS row on its substrate ties, drains out to the cascodes
+    n_right, n_end, n_bus, n_gates = pair_row(cell, "nmos", OTA_PAIR["nmos"], 0.0, "SN", ("DNN", "DNP"))
     n_top = OTA_PAIR["nmos"]["w"] / OTA_PAIR["nmos"]["fingers"]
 
     # PMOS row in a well on SP
     p_bottom = n_top + 6.0
-    p_right, p_end, p_bus, p_gates = pair_row(cell, "pmos", OTA_PAIR["pmos"], p_bottom, "SP")
+    p_right, p_end, p_bus, p_gates = pair_row(cell, "pmos", OTA_PAIR["pmos"], p_bottom, "SP", ("X1N", "X1P"))
     p_top = p_bottom + OTA_PAIR["pmos"]["w"] / OTA_PAIR["pmos"]["fingers"]
     right = max(n_right, p_right) + 2.0
 
     for buses, gate_bus, source, row_right, main_end in ((n_bus, n_gates, "SN", n_right, n_end),
                                                         (p_bus, p_gates, "SP", p_right, p_end)):
         for net, y in buses.items():
-            end = row_right + 1.5 if net == source else main_end
-            start = connector_x[net] - 0.5 if net != source else 0.0
-            box(cell, "metal2", start, y - 0.3, end, y + 0.3)
+            if net == source:
+                box(cell, "metal2", 0.0, y - 0.3, row_right + 1.5, y + 0.3)
+            else:
+                box(cell, "metal2", drain_x, y - 0.3, main_end, y + 0.3)
+                label(cell, "metal2", net, drain_x + 0.3, y)
         for letter, y in gate_bus.items():
             net = "GP" if letter == "A" else "GN"
             box(cell, "metal2", connector_x[net] - 0.5, y - 0.25, row_right, y + 0.25)
     label(cell, "metal2", "SN", n_right + 1.0, n_bus["SN"])
     label(cell, "metal2", "SP", p_right + 1.0, p_bus["SP"])
 
-    # vertical connectors on Metal3
+    # gate connectors on Metal3
     for net, x in connector_x.items():
-        if net in ("GP", "GN"):
-            letter = "A" if net == "GP" else "B"
-            ys = [n_gates[letter], p_gates[letter]]
-        else:
-            ys = [n_bus[net], p_bus[net]]
+        letter = "A" if net == "GP" else "B"
+        ys = [n_gates[letter], p_gates[letter]]
         box(cell, "metal3", x - 0.3, min(ys) - 0.3, x + 0.3, max(ys) + 0.3)
         for y in ys:
             via_array(cell, "via2", "metal2", "metal3", x - 0.3, y - 0.25, x + 0.3, y + 0.25)
