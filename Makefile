@@ -55,16 +55,17 @@ images: layout
 
 CROSSING_CORNERS := ss_cold_high ff_hot_low ss_bcs ff_wcs
 CROSSING_BENCHES := loop cmloop noise startup chop_in_ron cap_ratio ota_pair_gm
+CROSSING_FLAGS   ?=
 
 crossings: layout
 	@mkdir -p build/crossings; \
 	for corner in $(CROSSING_CORNERS); do \
 	  for bench in $(CROSSING_BENCHES); do \
-	    $(SIGNOFF) sim crossings/ccia.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1; \
+	    $(SIGNOFF) sim crossings/ccia.toml $$bench --corner $$corner $(CROSSING_FLAGS) > build/crossings/$$bench.$$corner.log 2>&1; \
 	    grep -v '^row' build/crossings/$$bench.$$corner.log | head -n 1; \
 	  done; \
 	done; \
-	$(SIGNOFF) sim crossings/ccia.toml mismatch --corner ff_hot --samples 24 > build/crossings/mismatch.ff_hot.log 2>&1; \
+	$(SIGNOFF) sim crossings/ccia.toml mismatch --corner ff_hot --samples 24 $(CROSSING_FLAGS) > build/crossings/mismatch.ff_hot.log 2>&1; \
 	grep -v '^row' build/crossings/mismatch.ff_hot.log | head -n 1
 
 # ------------------------------------------------------------------------------
