@@ -62,11 +62,11 @@ crossings: layout
 	for corner in $(CROSSING_CORNERS); do \
 	  for bench in $(CROSSING_BENCHES); do \
 	    $(SIGNOFF) sim crossings/ccia.toml $$bench --corner $$corner $(CROSSING_FLAGS) > build/crossings/$$bench.$$corner.log 2>&1; \
-	    grep -v '^row' build/crossings/$$bench.$$corner.log | head -n 1; \
+	    grep -v -e '^row' -e '^Not a sign-off' build/crossings/$$bench.$$corner.log; \
 	  done; \
 	done; \
 	$(SIGNOFF) sim crossings/ccia.toml mismatch --corner ff_hot --samples 24 $(CROSSING_FLAGS) > build/crossings/mismatch.ff_hot.log 2>&1; \
-	grep -v '^row' build/crossings/mismatch.ff_hot.log | head -n 1
+	grep -v -e '^row' -e '^Not a sign-off' build/crossings/mismatch.ff_hot.log
 
 # ------------------------------------------------------------------------------
 # Generated inputs
