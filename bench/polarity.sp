@@ -84,7 +84,8 @@ foreach pass 1 2
 
   let sd = v(xdut.sop) - v(xdut.son)
   let od = v(outp) - v(outn)
-  let sc = (v(xdut.sop) + v(xdut.son))/2 - v(vcm)
+  * the servo buffers sit at VDD/3
+  let sc = (v(xdut.sop) + v(xdut.son))/2 - v(vcm)*2/3
   let e  = v(ei)[0]
   let w1 = mean(sd[3000,5999])
   let w2 = mean(sd[7500,10499])

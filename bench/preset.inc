@@ -3,21 +3,22 @@
 * ==============================================================================
 * Cin, Cfb and Cdsl pass no DC and the servo settles over seconds, so the
 * charges of normal operation are preset. The servo outputs cancel eoff
-* (SOP - SON = -kservo eoff). Cin/Cdsl alone gives 10.2, but the servo
-* outputs droop after each chopping edge while they recharge Cdsl. A tone
-* run at tt with kservo = 10 left 0.58 V of output offset at eoff = 50 mV,
-* which puts the settled state near 11.3. Levels are the typical operating
+* through Cdsl, SOP - SON = -(Cin/Cdsl) eoff at every corner, around the
+* buffers' level of VDD/3, and the integrator outputs iop and ion sit with
+* them. The integrating nodes carry the integrator OTA's input offset for
+* that output (its gain is about 36). Other levels are the typical operating
 * point.
 .param vg_level  = 0.447
 .param x_level   = 0.51
 .param vx_level  = 0.39
 .param cmc_level = {vdd-0.43}
-.param kservo    = 11.3
+.param kservo    = 10.2
 
 .ic v(OUTP)={vcm} v(OUTN)={vcm}
 .ic v(xdut.gp)={vg_level} v(xdut.gn)={vg_level}
 .ic v(xdut.xota.x1p)={x_level} v(xdut.xota.x1n)={x_level}
 .ic v(xdut.xota.x2p)={x_level} v(xdut.xota.x2n)={x_level}
 .ic v(xdut.xota.cmc)={cmc_level}
-.ic v(xdut.sop)={vcm-kservo*eoff/2} v(xdut.son)={vcm+kservo*eoff/2}
-.ic v(xdut.xservo.xp)={vx_level} v(xdut.xservo.xn)={vx_level}
+.ic v(xdut.sop)={vdd/3-kservo*eoff/2} v(xdut.son)={vdd/3+kservo*eoff/2}
+.ic v(xdut.xservo.iop)={vdd/3-kservo*eoff/2} v(xdut.xservo.ion)={vdd/3+kservo*eoff/2}
+.ic v(xdut.xservo.xp)={vx_level+0.14*eoff} v(xdut.xservo.xn)={vx_level-0.14*eoff}
