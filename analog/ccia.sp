@@ -20,6 +20,6 @@ xchop_fb  VDD VSS OUTN OUTP FBP FBN CH CHB chopper
 
 * dc servo
 xservo    VDD VSS NB PB OUTP OUTN VCM SRV SRVB SOP SON servo
-xchop_srv VDD VSS SOP SON DSP DSN CH CHB chopper
+xchop_srv VDD VSS SOP SON DSP DSN PS PSB PX PXB chop_srv
 
 .ends ccia

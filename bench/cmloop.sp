@@ -42,7 +42,7 @@ xcmfb    VDD 0 NB PB OUTP OUTN VCM CMCF HI LO LO HI  cmfb
 
 * servo enabled, chop_srv straight
 xservo    VDD 0 NB PB OUTP OUTN VCM HI LO SOP SON CMR CMF XCR XCF servo_open
-xchop_srv VDD 0 SOP SON DSP DSN HI LO chopper
+xchop_srv VDD 0 SOP SON DSP DSN HI LO LO HI chop_srv
 
 * DC paths for .op only: 10 Mohm to VG defines the summing nodes against
 * the MIM series resistance, and 100 Gohm across each Cfb closes the
@@ -100,7 +100,7 @@ iid   0   DY   0 ac 0
 * ------------------------------------------------------------------------------
 
 * scripts/servo.py writes this copy of the cell beside analog/servo.sp, with
-* the sink gates xcmksop/xcmkson on vcmg in place of vcmc and xkp_*/xkn_*
+* the sink gates xcmkiop/xcmkion on vcmg in place of vcmc and xkp_*/xkn_*
 * on vxg in place of vxc.
 .include bench/servo_open.inc
 
@@ -131,7 +131,7 @@ op
 let vocm = (v(OUTP) + v(OUTN))/2 - v(VCM)
 let vodm = v(OUTP) - v(OUTN)
 let vgcm = (v(GP) + v(GN))/2 - v(VG)
-let socm = (v(SOP) + v(SON))/2 - v(VCM)
+let socm = (v(SOP) + v(SON))/2 - v(VCM)*2/3
 let sodm = v(SOP) - v(SON)
 let xpl  = v(xservo.xp)
 let xnl  = v(xservo.xn)

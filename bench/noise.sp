@@ -38,7 +38,7 @@ xpseudo   VDD 0 GP GN VG OUTP OUTN LO HI pseudo_res
 xota      VDD 0 NB PB GP GN OUTP OUTN VCM HI LO HI LO LO HI ota
 xchop_fb  VDD 0 OUTN OUTP FBP FBN HI LO chopper
 xservo    VDD 0 NB PB OUTP OUTN VCM HI LO SOP SON servo
-xchop_srv VDD 0 SOP SON DSP DSN HI LO chopper
+xchop_srv VDD 0 SOP SON DSP DSN HI LO LO HI chop_srv
 
 coutp OUTP 0 2p
 coutn OUTN 0 2p
