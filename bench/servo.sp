@@ -1,38 +1,52 @@
-servo block bench: Gm, full-scale current and drift with chop_srv and Cdsl
+servo block testbench: edge settling, leakage, Gm, full scale and corner
 * ==============================================================================
-* servo.sp  servo block bench
+* servo.sp  servo block testbench
 * ==============================================================================
 
 .param eoff = 0.05
 .param vcm  = {vdd/2}
 .param vgl  = 0.45
-.param cint = 39.9p
+.param kin  = 10.2
 
-* supplies and bias; the servo has its own supply source for its current
-vdd  VDD 0 {vdd}
-vdds VDDS 0 {vdd}
-vvcm VCM 0 {vcm}
-ibn  VDD NB 250n
-xnb  NB NB 0 0 sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-ibp  PB 0 250n
-xpb  PB PB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* ------------------------------------------------------------------------------
+* Supplies, bias and clocks
+* ------------------------------------------------------------------------------
 
-* servo enable, held high
-vsrv  SRV  0 {vdd}
-vsrvb SRVB 0 0
+* the servo has a supply source of its own, for its current
+vdd   VDD  0 {vdd}
+vdds  VDDS 0 {vdd}
+vvcm  VCM  0 {vcm}
+vrst  RST_N 0 {vdd}
+vson  SERVO_ON 0 {vdd}
 
-* amplifier outputs
-vin  OUTP OUTN dc 0
-rcm  OUTN VCM 1
+ibn   VDD NB 250n
+xnb   NB NB 0 0 sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+ibp   PB 0 250n
+xpb   PB PB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcn   NB 0 cap_cmim w=18u l=18u
+xcp   VDD PB cap_cmim w=18u l=18u
 
-* chopping phase, 100 kHz with 5 ns edges
-vch  CH  0 pulse(0 {vdd} 0 5n 5n 4.995u 10u)
-vchb CHB 0 pulse({vdd} 0 0 5n 5n 4.995u 10u)
+* clock generator on a 100 kHz CLK through 1 kohm
+vclk  CLKS 0 pulse(0 {vdd} 2.5u 5n 5n 4.995u 10u)
+rclk  CLKS CLK 1k
+xdut  VDD 0 CLK RST_N SERVO_ON CH CHB PS PSB PX PXB HOLD HOLDB
++     P1 P1B P2 P2B RST RSTB SRV SRVB clockgen
+.ic v(xdut.xfrst.a)=0     v(xdut.xfrst.s)=0
+.ic v(xdut.xfhld.a)=0     v(xdut.xfhld.s)=0
+.ic v(xdut.xfsrv.a)={vdd} v(xdut.xfsrv.s)={vdd}
+
+* ------------------------------------------------------------------------------
+* Servo and its load
+* ------------------------------------------------------------------------------
+
+* amplifier outputs, differential vin
+vin   OUTP OUTN dc 0
+rcm   OUTN VCM 1
 
 xservo VDDS 0 NB PB OUTP OUTN VCM SRV SRVB SOP SON servo
-xchop  VDD 0 SOP SON DSP DSN CH CHB chopper
+xchop  VDD 0 SOP SON DSP DSN PS PSB PX PXB chop_srv
 
-* Cdsl, 10 units per side, top plate on the summing-node stand-in
+* Cdsl, 10 units a side, top plate on the summing node
 xcd_p0 GP DSP cap_cmim w=7.4u l=7.4u
 xcd_p1 GP DSP cap_cmim w=7.4u l=7.4u
 xcd_p2 GP DSP cap_cmim w=7.4u l=7.4u
@@ -54,92 +68,133 @@ xcd_n7 GN DSN cap_cmim w=7.4u l=7.4u
 xcd_n8 GN DSN cap_cmim w=7.4u l=7.4u
 xcd_n9 GN DSN cap_cmim w=7.4u l=7.4u
 
-* summing nodes: Cin plus Cfb, about 8.5 pF each, to a VG-level source
-vgl  GL 0 {vgl}
+* summing-node stand-in: Cin plus Cfb, about 8.6 pF a side, to a VG-level source
+vgl   GL 0 {vgl}
 xcs_p GP GL cap_cmim w=75u l=75u
 xcs_n GN GL cap_cmim w=75u l=75u
 
 * eoff as a node, so that the control section can read it
 veoff EO 0 {eoff}
 
-* state that cancels eoff, integrating nodes at the vx level
-.param vxl = 0.41
-.ic v(SOP)={vcm-5*eoff} v(SON)={vcm+5*eoff} v(GP)={vgl} v(GN)={vgl}
-.ic v(xservo.xp)={vxl} v(xservo.xn)={vxl}
+* settled state from the capacitor ratio, around the buffer level of VDD/3,
+* with the integrator OTA's input offset for its gain of about 36
+.param vxl = 0.40
+.ic v(GP)={vgl} v(GN)={vgl}
+.ic v(SOP)={vdd/3-kin*eoff/2} v(SON)={vdd/3+kin*eoff/2}
+.ic v(xservo.iop)={vdd/3-kin*eoff/2} v(xservo.ion)={vdd/3+kin*eoff/2}
+.ic v(xservo.xp)={vxl+0.14*eoff} v(xservo.xn)={vxl-0.14*eoff}
 
+* ------------------------------------------------------------------------------
+* Runs
+* ------------------------------------------------------------------------------
+
+* Edge settling is read on the PS edges from 20 us, after the buffers and the
+* common-mode loops have left their presets. The leakage is the change of the
+* charge on Cint, (xp - xn) - (iop - ion), between two whole-period windows
+* 200 us apart. The integrator OTA's own gain moves both terms together as
+* the integrating-node level creeps, so iop - ion alone overstates it. Gm
+* and full scale come from integrator slopes with the clock held, over 5.9 ms
+* windows at vin = +-0.3 V and +-0.8 V.
 .control
 set num_threads=1
 set nomoremode
-save v(SOP) v(SON) v(xservo.xp) v(xservo.xn) v(EO) v(VCM) v(VDD) i(vdds)
+let cint = 39.9p
+let kin  = 10.2
 
-* ---------------------------------------------------------------------------
-* drift, chopping, inputs at zero
-* ---------------------------------------------------------------------------
-tran 20n 200u
-let sd = v(SOP)-v(SON)
-let sc = (v(SOP)+v(SON))/2
-let xc = (v(xservo.xp)+v(xservo.xn))/2
-meas tran d1 avg sd from=80u to=120u
-meas tran d2 avg sd from=160u to=200u
-meas tran cmo avg sc from=160u to=200u
-meas tran xcm avg xc from=160u to=200u
-meas tran idd avg i(vdds) from=160u to=200u
-meas tran eo find v(EO) at=200u
-meas tran vc find v(VCM) at=200u
-let drift = (d2 - d1)/0.08
-let dso = d2 + 10*eo
-let cmerr = abs(cmo - vc)
-let fail = 0
-echo "info: so_diff $&d2 V, mean error to -10 eoff $&dso V, so_cm $&cmo V, x_cm $&xcm V"
-if cmerr > 0.05
-  let fail = 1
+* ---- edge settling and leakage, inputs at zero ----
+save v(SOP) v(SON) v(PS) v(EO) v(xservo.iop) v(xservo.ion) v(xservo.xp) v(xservo.xn) i(vdds)
+tran 5n 320u 0 5n
+linearize v(SOP) v(SON) v(PS) v(EO) v(xservo.iop) v(xservo.ion) v(xservo.xp) v(xservo.xn) i(vdds)
+let sd   = v(SOP) - v(SON)
+let psv  = v(PS)
+let tv   = time
+let e    = v(EO)[0]
+let vv   = vecmax(psv)
+set vclock = "$&vv"
+let half = 0.5*vecmin(psv) + 0.5*vecmax(psv)
+let worst = -1
+let edges = 0
+let settled = 0
+let k = 4000
+while k lt 9000
+  if (psv[k] - half)*(psv[k+1] - half) lt 0
+
+    * settled value, mean over the last microsecond of the half-period
+    let lo = k + 760
+    let hi = k + 960
+    let settled = mean(sd[lo,hi])
+    let last = k
+    let j = k + 1
+    while j le hi
+      if abs(sd[j] - settled) gt 1m
+        let last = j
+      end
+      let j = j + 1
+    end
+    let took = (tv[last] - tv[k])*1e6
+    if took gt worst
+      let worst = took
+    end
+    let edges = edges + 1
+    let k = k + 900
+  end
+  let k = k + 1
 end
-if abs(dso) > 0.1
-  let fail = 1
-end
-if fail = 0
-  echo "drift_mv_per_ms = $&drift"
-  let iservo = -idd*1e6
-  echo "idd_ua = $&iservo"
+echo "info: eoff $&e V, $&edges edges read, settled SOP - SON $&settled V"
+if (edges lt 4) or (abs(settled + kin*e) gt 0.05)
+  echo "info: edge run not in its operating state, no settle_us"
+else
+  echo "settle_us = $&worst"
 end
 
-* ---------------------------------------------------------------------------
-* Gm and full-scale current from the integrator slope, chopper held straight
-* ---------------------------------------------------------------------------
-meas tran vv find v(VDD) at=200u
-alter @vch[pulse]  = [ $&vv $&vv 0 5n 5n 4.995u 10u ]
-alter @vchb[pulse] = [ 0 0 0 5n 5n 4.995u 10u ]
+let io  = v(xservo.iop) - v(xservo.ion)
+let qx  = v(xservo.xp) - v(xservo.xn) - io
+let w1  = mean(io[20000,21999])
+let q1  = mean(qx[20000,21999])
+let q2  = mean(qx[60000,61999])
+let leak = (q2 - q1)/200u*cint/2*1e12
+let iservo = -mean(i(vdds))*1e6
+echo "info: iop - ion $&w1 V, servo supply $&iservo uA"
+if abs(w1 + kin*e) lt 0.05
+  echo "leak_pa = $&leak"
+else
+  echo "info: integrator outputs not at their preset, no leak_pa"
+end
+
+* ---- Gm and full scale, clock held ----
+alter @vclk[pulse] = [ $vclock $vclock 0 5n 5n 1 2 ]
 alter @vin[pwl] = [ 0 0.3 8m 0.3 8.01m -0.3 16m -0.3 16.01m 0.8 24m 0.8 24.01m -0.8 32m -0.8 ]
-tran 20u 32m
-let so = v(SOP)-v(SON)
-let socm = (v(SOP)+v(SON))/2
-meas tran cmg avg socm from=3m to=16m
-meas tran vcg find v(VCM) at=16m
-meas tran a1 find so at=2m
-meas tran a2 find so at=7.9m
-meas tran b1 find so at=10m
-meas tran b2 find so at=15.9m
-meas tran c1 find so at=18m
-meas tran c2 find so at=23.9m
-meas tran e1 find so at=26m
-meas tran e2 find so at=31.9m
+save v(xservo.iop) v(xservo.ion)
+tran 20u 32m 0 20u
+linearize v(xservo.iop) v(xservo.ion)
+let so = v(xservo.iop) - v(xservo.ion)
+let a1 = so[100]
+let a2 = so[395]
+let b1 = so[500]
+let b2 = so[795]
+let c1 = so[900]
+let c2 = so[1195]
+let d1 = so[1300]
+let d2 = so[1595]
 let sa = (a2 - a1)/5.9m
 let sb = (b2 - b1)/5.9m
-let sf = (c2 - c1)/5.9m
-let se = (e2 - e1)/5.9m
-let gm = (sa - sb)/2*39.9p/0.3*1e12
-let ifs = abs(sf - se)/2*39.9p/2*1e12
-echo "info: slopes $&sa $&sb $&sf $&se V/s"
-let ok = 0
-if sa*sb < 0
-  let ok = 1
-end
-if abs(cmg - vcg) > 0.05
-  let ok = 0
-end
-if ok
+let sc = (c2 - c1)/5.9m
+let sf = (d2 - d1)/5.9m
+echo "info: iop - ion slopes $&sa, $&sb at +-0.3 V and $&sc, $&sf V/s at +-0.8 V"
+
+* A positive output walks iop - ion down. Gm is taken on the differential
+* slope, as in the corner (Cdsl/Cfb) Gm/(2 pi Cint), and the full scale is the
+* current into one integrating node.
+let gm  = (sb - sa)/2*cint/0.3*1e12
+let hp  = 10*(sb - sa)/2/0.3/(2*pi)
+let ifs = (sf - sc)/2*cint/2*1e12
+if (sb gt sa) and (sf - sc gt sb - sa)
   echo "gm_ps = $&gm"
-  echo "ifs_pa = $&ifs"
+  echo "hp_hz = $&hp"
+  echo "fullscale_pa = $&ifs"
+else
+  echo "info: slopes out of order, no Gm figures"
 end
 .endc
+
 .end
