@@ -22,3 +22,9 @@
 .ic v(xdut.sop)={vdd/3-kservo*eoff/2} v(xdut.son)={vdd/3+kservo*eoff/2}
 .ic v(xdut.xservo.iop)={vdd/3-kservo*eoff/2} v(xdut.xservo.ion)={vdd/3+kservo*eoff/2}
 .ic v(xdut.xservo.xp)={vx_level+0.14*eoff} v(xdut.xservo.xn)={vx_level-0.14*eoff}
+
+* buffer nodes, without which the op fails at ss_cold
+.ic v(xdut.xservo.bya)=0.33 v(xdut.xservo.byb)=0.33
+.ic v(xdut.xservo.bda)=0.32 v(xdut.xservo.bdb)=0.32
+.ic v(xdut.xservo.bza)={vdd-0.46} v(xdut.xservo.bzb)={vdd-0.46}
+.ic v(xdut.xservo.bsa)={vdd/3-kservo*eoff/2+0.42} v(xdut.xservo.bsb)={vdd/3+kservo*eoff/2+0.42}

@@ -84,6 +84,13 @@ veoff EO 0 {eoff}
 .ic v(xservo.iop)={vdd/3-kin*eoff/2} v(xservo.ion)={vdd/3+kin*eoff/2}
 .ic v(xservo.xp)={vxl+0.14*eoff} v(xservo.xn)={vxl-0.14*eoff}
 
+* Buffer nodes at their levels too. Left free at ss_cold, they stop Newton,
+* gmin and source stepping, and the transient op that follows drops every
+* preset.
+.ic v(xservo.bya)=0.33 v(xservo.byb)=0.33 v(xservo.bda)=0.32 v(xservo.bdb)=0.32
+.ic v(xservo.bza)={vdd-0.46} v(xservo.bzb)={vdd-0.46}
+.ic v(xservo.bsa)={vdd/3-kin*eoff/2+0.42} v(xservo.bsb)={vdd/3+kin*eoff/2+0.42}
+
 * ------------------------------------------------------------------------------
 * Runs
 * ------------------------------------------------------------------------------
@@ -109,8 +116,6 @@ let sd   = v(SOP) - v(SON)
 let psv  = v(PS)
 let tv   = time
 let e    = v(EO)[0]
-let vv   = vecmax(psv)
-set vclock = "$&vv"
 let half = 0.5*vecmin(psv) + 0.5*vecmax(psv)
 let worst = -1
 let edges = 0
@@ -161,9 +166,12 @@ else
   echo "info: integrator outputs not at their preset, no leak_pa"
 end
 
-* ---- Gm and full scale, clock held ----
-alter @vclk[pulse] = [ $vclock $vclock 0 5n 5n 1 2 ]
-alter @vin[pwl] = [ 0 0.3 8m 0.3 8.01m -0.3 16m -0.3 16.01m 0.8 24m 0.8 24.01m -0.8 32m -0.8 ]
+* ---- Gm and full scale, clock held low ----
+
+* vin starts at zero, because the op of an integrator fed a step has no
+* solution and the transient op that follows drops the presets
+alter @vclk[pulse] = [ 0 0 0 5n 5n 1 2 ]
+alter @vin[pwl] = [ 0 0 0.1m 0.3 8m 0.3 8.1m -0.3 16m -0.3 16.1m 0.8 24m 0.8 24.1m -0.8 32m -0.8 ]
 save v(xservo.iop) v(xservo.ion)
 tran 20u 32m 0 20u
 linearize v(xservo.iop) v(xservo.ion)
@@ -188,7 +196,7 @@ echo "info: iop - ion slopes $&sa, $&sb at +-0.3 V and $&sc, $&sf V/s at +-0.8 V
 let gm  = (sb - sa)/2*cint/0.3*1e12
 let hp  = 10*(sb - sa)/2/0.3/(2*pi)
 let ifs = (sf - sc)/2*cint/2*1e12
-if (sb gt sa) and (sf - sc gt sb - sa)
+if (sb gt sa) and (sf - sc gt sb - sa) and (abs(a1 + kin*e) lt 0.05)
   echo "gm_ps = $&gm"
   echo "hp_hz = $&hp"
   echo "fullscale_pa = $&ifs"
