@@ -8,10 +8,10 @@
 * them. The integrating nodes carry the integrator OTA's input offset for
 * that output (its gain is about 36). Other levels are the typical operating
 * point.
-.param vg_level  = 0.447
-.param x_level   = 0.51
+.param vg_level  = 0.474
+.param x_level   = 0.524
 .param vx_level  = 0.39
-.param cmc_level = {vdd-0.43}
+.param cmc_level = {vdd-0.435}
 .param kservo    = 10.2
 
 .ic v(OUTP)={vcm} v(OUTN)={vcm}
