@@ -277,5 +277,39 @@ run (bench and corner) that showed them, all of 2026-12-25.
        buffers' small NMOS mirrors gave 12.2 uVrms of baseband noise at the
        input at tt, the output common-mode loop had 37.8 degrees, and
        ss_cold had no operating point.
-     - Not adopted. The working integrator is kept for now, and the
-       attempt is listed as the first of the servo's recorded attempts.
+     - Not adopted. The first-cut integrator is kept, and a class-AB
+       unity-gain buffer per side after it now drives chop_srv (next
+       rows). The attempt is the first of the servo noise row's recorded
+       attempts.
+   * - servo
+     - The buffers' PMOS inputs keep their tail current only up to about
+       0.63 V at ss_cold, while the integrator's outputs sit at VCM and
+       swing to 0.80 V at 50 mV of offset.
+     - The integrator's output common-mode reference is VDD/3 from an
+       rhigh divider, so its outputs and SOP and SON swing from 0.105 to
+       0.615 V at ss_cold.
+   * - servo
+     - With the buffers in, the whole amplifier's operating point failed
+       at ss_cold. Newton, gmin and source stepping all failed, the
+       fallback transient dropped every ``.ic``, the reset stayed on, and
+       each buffer drew 5 uA because its pull-up gate settled 0.16 V below
+       PB. Without the buffers the operating point converged, and so did
+       the buffer alone.
+     - The benches preset the buffers' inner nodes. A 20 Mohm rhigh from
+       PB to the pull-up gate, in place of the two opposed diodes, did not
+       mend the operating point and slowed the settling to 0.65 us at tt,
+       so it was taken out again.
+   * - servo bench
+     - The leakage into the integrating nodes read 6.6 pA at first,
+       because the integrator's outputs move with its gain of about 36 as
+       the integrating nodes creep from their preset.
+     - The testbench takes the change of charge on Cint from
+       (xp - xn) - (iop - ion), and presets xp - xn with the OTA's input
+       offset of 0.28 eoff.
+   * - servo bench
+     - The Gm run's operating point failed when it started at 0.3 V of
+       input or with the clock held high, and the run then stopped with
+       "timestep too small" at a 0.8 V step.
+     - The input starts at zero and ramps over 0.1 ms with the clock held
+       low, and the figures are printed only while iop - ion holds its
+       preset.
