@@ -171,12 +171,12 @@ Each was taken to the shortest simulation that shows it.
        which settles through the pseudo-resistors over seconds, never
        shows as offset or ripple.
      - serious
-     - Not fixed yet. The input pairs' gate tunnelling current (about
-       20 pA per NMOS and 6 pA per PMOS gate at typical) is far larger than
-       the junction leakage that the pseudo-resistors were sized for, so a
-       lower pseudo-resistance, still far above 1/(2 pi fch Cfb), is
-       needed. It is listed in ``signoff/pending``.
-     - Open.
+     - The pseudo-resistors are now 0.11 to 0.47 Gohm over the corners,
+       driven from a replica (R18). The mismatch run takes GP and GN from
+       its operating point.
+     - ``loop`` prints the leakage shift of GP, -5.1 to 0.6 mV over the
+       corners in the ``.ci/run`` of 6e953a5. The GP - GN difference at
+       3 sigma is not shown yet and stays listed in ``signoff/pending``.
 
 3. Review after the first cut
 =============================

@@ -313,3 +313,24 @@ run (bench and corner) that showed them, all of 2026-12-25.
      - The input starts at zero and ramps over 0.1 ms with the clock held
        low, and the figures are printed only while iop - ion holds its
        preset.
+   * - servo, mismatch
+     - With the output buffers in, the offset over 24 samples rose to
+       about 3.2 mV at 3 sigma. Two samples run again with their internal
+       nodes saved (``signoff sim`` of ``mismatch`` at tt) read SOP - SON
+       of 2.75 and 6.71 mV while the integrator outputs stayed within
+       9 uV. Through Cdsl/Cin = 0.1 that gives 275 and 671 uV of their
+       288 and 705 uV offsets. With the servo held off, its reset shorts
+       the integrator outputs, and the buffers' own offsets stay on SOP
+       and SON.
+     - Open. The reset must also short SOP to SON, or hold the Cdsl plates
+       together, while the servo is held off, with the buffers made weak
+       enough that the short wins.
+   * - tone, servo
+     - THD of -51.9 dB and a drift of 15.4 mV at ff_hot. A 0.4 ms scratch
+       copy of ``tone`` at ff_hot and +50 mV that saved the servo's nodes
+       shows SOP - SON at -455 mV against -509 mV on the integrator
+       outputs, creeping by 16 mV over 400 us while the integrator outputs
+       held within 1.4 mV. The buffers' differential transfer is about
+       0.89 there and their state still moves, so the preset is not the
+       settled state at ff_hot.
+     - Open.

@@ -12,84 +12,102 @@ that the project sweeps in ngspice at each corner.
 ## 1 Block diagram
 
 ```
-        CLK --> clockgen --> CH/CHB (4 choppers), P1/P2 (cmfb), SRV (servo)
-                                     +------------ Cfb <-- chop_fb <-------------+
- INP -5k-+                           |                                           |
-         chop_in --> Cin --> GP/GN --> ota_pair/stage1 --> chop_dm --> stage2+Cc --> OUTP/OUTN
- INN -5k-+                  ^  pseudo_res to VG                       |    ^     |
-                            +-- Cdsl <-- chop_srv <-- servo (Gm + OTA-C) <-+    |     |
-                                                                   cmfb (SC) <--+
+        CLK --> clockgen --> CH/CHB (choppers), PS/PX (chop_in, chop_srv), P1/P2 (cmfb), SRV (servo)
+                                     +------------ Cfb <-- chop_fb <--------------------+
+ INP -5k-+                           |                                                  |
+         chop_in --> Cin --> GP/GN --> ota_pair + cascodes --> chop_dm --> stage2+Cc --> OUTP/OUTN
+ INN -5k-+                  ^  pseudo_res to VG (replica-biased)                |    ^     |
+                            +-- Cdsl <-- chop_srv <-- buffers <-- servo (Gm + OTA-C) <-+    |
+                                                                      cmfb (SC) <-------+
         bias (beta multiplier + start-up) --> every block
 ```
 
+The first stage is a current-reuse pair whose NMOS half drains into
+cascodes, with capacitors across the PMOS pair's gate-drain capacitance, so
+its gain holds at least 49 dB at every corner. The summing nodes are biased
+through PMOS pseudo-resistors of 0.11 to 0.47 Gohm, whose gate drive comes
+from a replica. The servo's integrator drives SOP and SON through one
+class-AB unity-gain buffer a side, and chop_srv switches on chop_in's phases
+through a path whose time constant matches the Cin path's.
+
 ## 2 Results
 
-The first cut runs as transistors at every corner. The table below gives
-each row of the specification with the figures of the sign-off run of
-2026-12-25 (`signoff run signoff/ccia.toml` on the schematic netlists with
-estimated wire loads). No figure is from an extracted layout or from the
-model yet.
+The table below gives each row of the specification and of the project with
+the figures of one run of `.ci/run` on a clean clone of commit 6e953a5 on
+2026-12-25. chop_in, cap_array and ota_pair are simulated from their
+C-only extraction, and every other cell from its schematic with estimated
+wire loads. No figure comes from the real-number model, which is not built
+yet.
 
-| Row | Limit | Figure | Corners | Status |
-|---|---|---|---|---|
-| Gain, 50 mV offset (function_typical) | 39 to 41 dB | 39.75 dB at -50 mV, 39.67 dB at +50 mV | tt | met |
-| Gain, 50 mV offset (function_corners) | 39 to 41 dB | 34.59 dB at ss_cold, 38.44 dB at ff_hot, 39.42 dB at ss_hot | all | open |
-| Gain, no offset | 39.5 to 40.5 dB | 39.65 dB at tt, 39.47 at ss_cold, 39.46 at ss_hot, 38.50 at ff_hot | all | open |
-| THD, 50 mV offset | at most -60 dB | -43.5 dB at tt, -19.2 dB at ss_cold | all | open |
-| Power | at most 30 uW | 8.39 uW (no offset) | tt | met |
-| Noise, 1 Hz to 1 kHz (chopped estimate) | at most 2 uVrms | 1.62 uVrms at tt (1.68 with the electrodes), 1.95 at ss_hot; no figure at ff_hot | all | open |
-| Phase margin | at least 55 deg | 90.96 deg at tt (fc 6.55 kHz), 91.00 deg at ss_cold (fc 4.32 kHz) | all | met |
-| CM phase margin | at least 45 deg | 80.95 deg at ff_hot, 81.48 deg at tt | all | met |
-| Start-up current | at least 10 nA | 206.8 nA at ss_cold, 335.6 nA at tt | all | met |
-| Start-up time | at most 200 us | 40.8 us at ss_cold, 24.0 us at tt (1 us ramp) | all | met |
-| Offset, abs(mean) + 3 sigma | at most 50 uV | 126 uV over 24 samples | tt | open |
-| Ripple, abs(mean) + 3 sigma | at most 50 mVpp | 19.6 mVpp over 24 samples | tt | met |
-| Reset release (own row) | at most 100 uV | 7.19 uV at -50 mV, 7.15 uV at +50 mV | tt | met |
-| Servo polarity (own row) | at least 0 1/s | 0.895 1/s | tt | met |
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| Gain at +-50 mV, typical (function_typical) | 39 to 41 dB | 39.90 dB at -50 mV, 39.90 dB at +50 mV | met |
+| Gain at +-50 mV, every corner (function_corners) | 39 to 41 dB | 39.68 dB (ff_hot) to 39.90 dB (tt) | met |
+| Gain (gain) | 39.5 to 40.5 dB | 39.68 dB (ff_hot) to 39.90 dB (tt) | met |
+| THD at +-50 mV | at most -60 dB | -75.7 to -80.6 dB at tt, -66.8 at ss_cold, -68.9 at ss_hot, -51.9 at ff_hot | open at ff_hot |
+| Power at +-50 mV, tt | at most 30 uW | 14.07 uW | met |
+| Noise, 1 Hz to 1 kHz (chopped estimate) | at most 2 uVrms | 2.39 at ss_cold, 2.42 at ss_hot, 1.73 at ff_hot; no figure at tt | open |
+| Phase margin | at least 55 deg | 89.8 to 90.2 deg (fc 4.28 kHz at ss_cold, 10.8 kHz at ff_hot) | met |
+| CM phase margin | at least 45 deg | 80.9 deg at ff_hot; no figure at tt, ss_cold, ss_hot | open |
+| Start-up current | at least 10 nA | 206.8 nA at ss_cold to 628.6 nA at ff_hot | met |
+| Start-up time | at most 200 us | 40.8 us at ss_cold (1 us ramp) | met |
+| Offset, abs(mean) + 3 sigma, 24 samples | at most 50 uV | OFFSET_FIGURE | open |
+| Ripple, abs(mean) + 3 sigma, 24 samples | at most 50 mVpp | RIPPLE_FIGURE | RIPPLE_STATUS |
+| First-stage gain (project) | at least 46 dB | 49.2 dB at ff_hot to 59.7 dB at tt | met |
+| Output drift over the tone window (project) | +-5 mV | -1.05 to 2.45 mV, but 15.4 mV at ff_hot and +50 mV | open at ff_hot |
+| Servo step settling (project) | at most 0.5 us | SETTLE_FIGURE | SETTLE_STATUS |
+| Servo baseband noise (project) | at most 0.3 uVrms | 10.1 to 11.7 uVrms | open |
+| Second-stage baseband noise (project) | at most 0.3 uVrms | 0.14 at ss_cold, 0.29 at ss_hot, 2.70 at ff_hot | open at ff_hot |
+| Reset release (project) | at most 100 uV | 27.3 to 282.7 uV | open |
+| Servo polarity (project) | at least 0 1/s | 0.62 (ss_cold) to 2.43 1/s (ff_hot) | met |
+| Own LU.b and wide-metal rules | 0 | 0 violations | met |
 
-Every open row, and the reason for each, is listed in `signoff/pending`,
-which every CI run prints. The worst corner is given where a row is open.
-The servo's baseband noise (4.5 uVrms at tt) is outside the chopped
-estimate and stays an open design finding.
+Every open row, with its reason, is listed in `signoff/pending`, which every
+CI run prints. The residue of GP - GN after each chopping edge fell from a
+175 mV peak and 2697 mV ns of area in the first cut to 33 to 38 mV and 408
+to 847 mV ns. The drawn cells' own rows are met at every corner: chop_in's
+on-resistance is at most 3.24 kohm (ss_cold), cap_array's Cin/Cfb is
+40.17 dB on the extraction, and ota_pair's gm1 is 39.8 to 49.9 uS.
 
 ## 3 Use
 
+The make targets are given in the following table.
+
 | Command | What it does |
 |---|---|
-| `make` | Runs the tone testbench of the whole amplifier at typical and prints its gain, THD and power. |
-| `make test` | Runs the project's unit tests, then `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and fails on SIGNOFF FAIL or ERROR. |
+| `make` | Runs the tone testbench of the whole amplifier at typical and prints its figures. |
+| `make test` | Runs the unit tests, draws the core, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and fails on SIGNOFF FAIL or ERROR. |
+| `make layout` | Draws chop_in, cap_array and ota_pair into `build/gds/` with `layout/draw.py`. |
+| `make images` | Writes the PNG pictures of the drawn cells in `doc/`. |
+| `make crossings` | Runs each block's shortest testbench at the crossing corners of `crossings/ccia.toml`, outside CI. The figures are in `doc/crossings.rst`. |
+| `make gmid` | Writes the gm/ID tables to `build/gmid/`. |
+| `make netlists` | Types out `analog/cap_array.sp`, `analog/servo.sp` and `bench/servo_open.inc` from their scripts in `scripts/`. |
 
-CI takes longer than the 40 minutes aimed at. Three runs on clean clones
-on 2026-12-25 took 47, 41.5 and 59.5 minutes on 8 cores. The spec check
-took 37, 29 and 44 minutes, most of it in the twelve 1.2 ms tone runs, and
-the planted faults took 10, 12 and 16 minutes more for two tone runs and a
-polarity run. In `signoff sim` runs of 2026-12-25, a step limit of 100 ns
-(at tt, ss_cold and ff_hot) or 200 ns (at tt and ss_cold) in place of 50 ns
-gave the same tone figures within 0.01 dB but no shorter run. A 100 us run
-of the tone deck at tt with ngspice's `rusage` shows where the time goes.
-It takes about four Newton iterations a time point at 1.7 ms each, and most
-time points fall around the chopping edges.
-
-`make gmid` writes the gm/ID tables to `build/gmid/`, and `make netlists`
-types out the two generated netlists, `analog/cap_array.sp` and
-`analog/servo.sp`, from their scripts in `scripts/`.
+CI is over the 30 minutes and 200 CPU-minutes aimed at. The run of `.ci/run`
+on a clean clone of commit 6e953a5 on 2026-12-25 took CI_TIME on 8 cores.
+The eight 1.2 ms tone runs take about 12 minutes each and the 24 mismatch
+samples about 4 minutes each, and the servo still holds about 170 MOS.
 
 ## 4 Tools
 
 The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under `PDK_ROOT`,
-Python 3 with NumPy and pytest, GNU make, and the machine's `signoff`
-command, which is the project's sign-off. Only a run whose last line is
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on
-the pending list.
+KLayout with the kit's PCells, Python 3 with NumPy, pytest and gdstk, GNU
+make, and the machine's `signoff` command, which is the project's sign-off.
+Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that every failing item is on the pending list.
 
 ## 5 Layout of the repository
+
+The folders are given in the following table.
 
 | Folder | Contents |
 |---|---|
 | `analog/` | One subcircuit a cell; `ota.sp` and `ccia.sp` hold instances only |
 | `bench/` | ngspice testbenches and their shared presets |
 | `measure/` | Waveform measurements used by the testbenches, with tests in `tests/` |
+| `layout/` | The drawing script of the core, its PCell helper, the own rules check and the picture script |
 | `gmid/` | gm/ID sweep of sg13_lv MOS at each corner |
 | `scripts/` | Generators of the regular netlists |
-| `signoff/` | Sign-off configuration, the locked limits, and the pending list |
-| `doc/` | Design review and design failures |
+| `signoff/` | Sign-off configurations, the locked limits, and the pending list |
+| `crossings/` | The crossing corners, run outside CI |
+| `doc/` | Design review, design failures, crossings and pictures of the drawn cells |
