@@ -51,11 +51,11 @@ yet.
 | CM phase margin | at least 45 deg | 80.9 deg at ff_hot; no figure at tt, ss_cold, ss_hot | open |
 | Start-up current | at least 10 nA | 206.8 nA at ss_cold to 628.6 nA at ff_hot | met |
 | Start-up time | at most 200 us | 40.8 us at ss_cold (1 us ramp) | met |
-| Offset, abs(mean) + 3 sigma, 24 samples | at most 50 uV | OFFSET_FIGURE | open |
-| Ripple, abs(mean) + 3 sigma, 24 samples | at most 50 mVpp | RIPPLE_FIGURE | RIPPLE_STATUS |
+| Offset, abs(mean) + 3 sigma, 24 samples | at most 50 uV | 3245 uV (sigma about 1.08 mV) | open |
+| Ripple, abs(mean) + 3 sigma, 24 samples | at most 50 mVpp | about 31.6 mVpp (mean 12.4 mVpp) | met |
 | First-stage gain (project) | at least 46 dB | 49.2 dB at ff_hot to 59.7 dB at tt | met |
 | Output drift over the tone window (project) | +-5 mV | -1.05 to 2.45 mV, but 15.4 mV at ff_hot and +50 mV | open at ff_hot |
-| Servo step settling (project) | at most 0.5 us | SETTLE_FIGURE | SETTLE_STATUS |
+| Servo step settling (project) | at most 0.5 us | 0.15 us (ff_hot) to 0.41 us (ss_cold); no figure at ss_cold and -50 mV | open at ss_cold |
 | Servo baseband noise (project) | at most 0.3 uVrms | 10.1 to 11.7 uVrms | open |
 | Second-stage baseband noise (project) | at most 0.3 uVrms | 0.14 at ss_cold, 0.29 at ss_hot, 2.70 at ff_hot | open at ff_hot |
 | Reset release (project) | at most 100 uV | 27.3 to 282.7 uV | open |
@@ -84,9 +84,12 @@ The make targets are given in the following table.
 | `make netlists` | Types out `analog/cap_array.sp`, `analog/servo.sp` and `bench/servo_open.inc` from their scripts in `scripts/`. |
 
 CI is over the 30 minutes and 200 CPU-minutes aimed at. The run of `.ci/run`
-on a clean clone of commit 6e953a5 on 2026-12-25 took CI_TIME on 8 cores.
-The eight 1.2 ms tone runs take about 12 minutes each and the 24 mismatch
-samples about 4 minutes each, and the servo still holds about 170 MOS.
+on a clean clone of commit 6e953a5 on 2026-12-25 took 49.7 minutes and
+312 CPU-minutes (user plus sys) on 8 cores. Its spec check took 37.6
+minutes and the three planted faults 11.3 minutes, and every fault was
+caught. The eight 1.2 ms tone runs take about 12 minutes each and the 24
+mismatch samples about 4 minutes each, and the servo still holds about
+170 MOS.
 
 ## 4 Tools
 
