@@ -209,7 +209,9 @@ case with its severity, the fix and the run that covers it.
        preset to SOP - SON = -(Cin/Cdsl) eoff at every corner.
      - The servo testbench's ``settle_us`` (row ``servo_settling_step``),
        ``tone``'s ``drift_mv`` (row ``drift``), and the function, gain and
-       THD rows at +-50 mV.
+       THD rows at +-50 mV. In the ``.ci/run`` of 6e953a5 the step settles
+       in 0.15 to 0.41 us, the gain reads 39.68 to 39.90 dB at every
+       corner, and THD -66.8 to -80.6 dB except -51.9 dB at ff_hot.
    * - R13
      - chop_srv switches about 40 ns before chop_in, through a faster
        path. GP - GN reaches -112 mV for about 40 ns at each edge and the
@@ -219,7 +221,8 @@ case with its severity, the fix and the run that covers it.
        and the Cdsl path's time constant matches the Cin path's at the
        5 kohm electrode.
      - ``tone`` prints ``gpgn_peak_mv`` and ``gpgn_area_mvns`` after the
-       edges.
+       edges: 175 mV and 2697 mV ns in the first cut at tt, 33 to 38 mV and
+       408 to 847 mV ns over the corners in the ``.ci/run`` of 6e953a5.
    * - R14
      - A class-AB output inside the Miller integrator still drops by about
        0.13 V at each edge, Cint copies it onto the integrating nodes, and
@@ -286,7 +289,8 @@ case with its severity, the fix and the run that covers it.
      - serious
      - A first stage of at least 46 dB at every corner, with its headroom
        closed at both supply ends.
-     - ``loop`` prints ``stage1_gain_db``, held by the row ``stage1_gain``,
+     - ``loop`` prints ``stage1_gain_db``, held by the row ``stage1_gain``
+       (49.2 dB at ff_hot to 59.7 dB at tt in the ``.ci/run`` of 6e953a5),
        and the ``offset`` row.
 
 Two minor points were also taken. The servo OTA keeps small inputs at its
