@@ -5,9 +5,10 @@ lieu-chop is a chopper-stabilized, capacitively coupled biopotential amplifier
 gain of 100 (40 dB) is set by Cin/Cfb. The input chopper moves the electrode
 signal to 100 kHz ahead of the input capacitors, the demodulator sits between
 the two OTA stages, and a Gm-C DC servo cancels up to +-60 mV of electrode
-offset through its own chopper and capacitors. The netlists are hand-written
-SPICE on the kit's sg13_lv MOS, cap_cmim and rhigh, sized from gm/ID tables
-that the project sweeps in ngspice at each corner.
+offset through its own chopper and capacitors. The netlists are SPICE on the
+kit's sg13_lv MOS, cap_cmim and rhigh, sized from gm/ID tables that the
+project sweeps in ngspice at each corner. They are hand-written, except
+`analog/cap_array.sp` and `analog/servo.sp`, which scripts type out.
 
 ## 1 Block diagram
 
@@ -52,12 +53,12 @@ yet.
 | Start-up current | at least 10 nA | 206.8 nA at ss_cold to 628.6 nA at ff_hot | met |
 | Start-up time | at most 200 us | 40.8 us at ss_cold (1 us ramp) | met |
 | Offset, abs(mean) + 3 sigma, 24 samples | at most 50 uV | 3245 uV (sigma about 1.08 mV) | open |
-| Ripple, abs(mean) + 3 sigma, 24 samples | at most 50 mVpp | about 31.6 mVpp (mean 12.4 mVpp) | met |
+| Ripple, abs(mean) + 3 sigma, 24 samples | at most 50 mVpp | 31.58 mVpp (mean 12.4 mVpp) | met |
 | First-stage gain (project) | at least 46 dB | 49.2 dB at ff_hot to 59.7 dB at tt | met |
 | Output drift over the tone window (project) | +-5 mV | -1.05 to 2.45 mV, but 15.4 mV at ff_hot and +50 mV | open at ff_hot |
 | Servo step settling (project) | at most 0.5 us | 0.15 us (ff_hot) to 0.41 us (ss_cold); no figure at ss_cold and -50 mV | open at ss_cold |
-| Servo baseband noise (project) | at most 0.3 uVrms | 10.1 to 11.7 uVrms | open |
-| Second-stage baseband noise (project) | at most 0.3 uVrms | 0.14 at ss_cold, 0.29 at ss_hot, 2.70 at ff_hot | open at ff_hot |
+| Servo baseband noise (project) | at most 0.3 uVrms | 10.1 to 11.7 uVrms; no figure at tt | open |
+| Second-stage baseband noise (project) | at most 0.3 uVrms | 0.14 at ss_cold, 0.29 at ss_hot, 2.70 at ff_hot; no figure at tt | open |
 | Reset release (project) | at most 100 uV | 27.3 to 282.7 uV | open |
 | Servo polarity (project) | at least 0 1/s | 0.62 (ss_cold) to 2.43 1/s (ff_hot) | met |
 | Own LU.b and wide-metal rules | 0 | 0 violations | met |
@@ -65,9 +66,10 @@ yet.
 Every open row, with its reason, is listed in `signoff/pending`, which every
 CI run prints. The residue of GP - GN after each chopping edge fell from a
 175 mV peak and 2697 mV ns of area in the first cut to 33 to 38 mV and 408
-to 847 mV ns. The drawn cells' own rows are met at every corner: chop_in's
-on-resistance is at most 3.24 kohm (ss_cold), cap_array's Cin/Cfb is
-40.17 dB on the extraction, and ota_pair's gm1 is 39.8 to 49.9 uS.
+to 847 mV ns. In the same run the drawn cells pass DRC and LVS and their own rows are
+met at every corner: chop_in's on-resistance is at most 3.24 kohm,
+cap_array's Cin/Cfb is 40.17 dB on the extraction, and ota_pair's gm1 is
+at least 39.8 uS.
 
 ## 3 Use
 
