@@ -51,7 +51,8 @@ ranges allow. They are defined in ``crossings/ccia.toml`` and run by
 Each block's shortest testbench was run once at each crossing by
 ``make crossings CROSSING_FLAGS="-j 2"`` at commit e756290 on 2026-12-25,
 with chop_in, cap_array and ota_pair simulated from their extraction and
-the first-cut servo. The table gives the figures that the testbenches
+the first-cut servo, before its output buffers came in. The ``cmloop`` and
+``noise`` figures have not been run again at the crossings since. The table gives the figures that the testbenches
 printed.
 
 .. list-table::
@@ -134,7 +135,18 @@ printed.
      - 49.94
      - 39.79
 
-3. Open cases
+3. Ripple at the fast corner
+============================
+
+The ripple was run over 24 mismatch samples at ff_hot, where gm1/Cc is
+largest, by ``signoff sim crossings/ccia.toml mismatch --corner ff_hot
+--samples 24`` at commit b28f406 on 2026-12-25, with the servo's output
+buffers in place. It reads 5.14 mVpp on average and 13.05 mVpp as
+abs(mean) + 3 sigma, against 50 mVpp. That run's offset spread (sigma
+about 1 mV) is the servo buffers' offset, as at tt, and is listed under the
+offset row.
+
+4. Open cases
 =============
 
 The following cases miss a row or gave no figure, and each is listed in
@@ -150,5 +162,3 @@ The following cases miss a row or gave no figure, and each is listed in
   nodes are held through the pseudo-resistors (0.11 Gohm at ff_hot), which
   bends the loop below about 130 Hz, so it overstates the share that
   chopping leaves. The measurement is not settled yet.
-- The ripple at ff_hot over 24 mismatch samples was started and stopped
-  unfinished, because it needs about 50 CPU-minutes. It was not run.
