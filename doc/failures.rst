@@ -334,3 +334,23 @@ run (bench and corner) that showed them, all of 2026-12-25.
        0.89 there and their state still moves, so the preset is not the
        settled state at ff_hot.
      - Open.
+   * - noise, cmloop, servo bench
+     - In the ``.ci/run`` of 6e953a5, with the servo's output buffers in:
+       ``noise`` at tt printed no figure, because its operating point had
+       23.7 mV of differential output against the guard's 20 mV.
+       ``cmloop`` printed none at tt (22.5 mV of differential output), nor
+       at ss_cold and ss_hot, where the servo's integrating nodes sat 138
+       and 52 mV below vx. The servo testbench at ss_cold and -50 mV lost
+       its operating point (gmin and source stepping failed) and left
+       SOP - SON at zero with 8 uA in the servo. The chopped noise floor
+       rose from 1.90 and 1.98 uVrms to 2.39 and 2.42 uVrms at ss_cold and
+       ss_hot. These were read from the runs' logs and figures only; the
+       device behind each is not read yet.
+     - Open.
+   * - release
+     - The baseband GP - GN after a reset release reads 27 to 283 uV
+       against 100 uV in the ``.ci/run`` of 6e953a5, and 129 uV at ss_hot
+       in a whole run with the new first stage and the first-cut servo
+       output, against 7.2 uV in the first cut. The internal nodes of these
+       runs are not read yet.
+     - Open.
