@@ -35,8 +35,15 @@ xbias     VDD 0 NB PB VG bias
 xchop_in  VDD 0 INP INN CIP CIN HI LO LO HI LO HI chop_in
 xcaps     CIP CIN FBP FBN DSP DSN GP GN 0 cap_array
 xpseudo   VDD 0 GP GN VG OUTP OUTN LO HI pseudo_res
-xota      VDD 0 NB PB GP GN OUTP OUTN VCM HI LO HI LO LO HI ota
 xchop_fb  VDD 0 OUTN OUTP FBP FBN HI LO chopper
+
+* OTA from its cells, with a source in series with stage 2's input
+xpair     VDD 0 GP GN SP SN X1P X1N DNP DNN               ota_pair
+xstage1   VDD 0 NB PB GP GN SP SN DNP DNN X1P X1N X1P X1N ota_stage1
+xchop_dm  VDD 0 X1P X1N X2C X2N HI LO                     chopper
+vx2       X2C X2P 0 ac 0
+xstage2   VDD 0 NB PB X2P X2N OUTP OUTN CMC               ota_stage2
+xcmfb     VDD 0 NB PB OUTP OUTN VCM CMC HI LO LO HI       cmfb
 xservo    VDD 0 NB PB OUTP OUTN VCM HI LO SOP SON servo
 xchop_srv VDD 0 SOP SON DSP DSN HI LO LO HI chop_srv
 
@@ -65,7 +72,10 @@ rdsl_n DSN GN 100g noisy=0
 * default 10 us fallback, the servo's pA sinks still carry about 20 nA, and
 * their noise swamps the rest. The first two runs give the white floor near
 * the chopping frequency. The third prints every device's noise from 1 Hz
-* to 1 kHz for the servo and stage-2 figures.
+* to 1 kHz for the servo figure. The fourth refers the same noise to vx2, in
+* series with stage 2's input, because stage 2's baseband noise sees the
+* loop at the chopping frequency and not the static loop, whose summing-node
+* corner bends it below about 130 Hz.
 
 .control
 set wr_singlescale
@@ -92,6 +102,12 @@ if abs(common) < 0.02 and abs(difference) < 0.02
   wrdata noise_band.txt onoise_spectrum inoise_spectrum
   setplot noise6
   print all > noise_devices.txt
+
+  noise v(outp,outn) vx2 dec 20 1 1k 1
+  setplot noise7
+  wrdata noise_stage2.txt onoise_spectrum inoise_spectrum
+  setplot noise8
+  print all > noise_stage2_devices.txt
 else
   echo "info: operating point out of range, common $&common V, difference $&difference V"
 end

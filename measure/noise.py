@@ -7,7 +7,8 @@
 The chopped figures take the white floor near the chopping frequency,
 multiplied by the square-wave demodulation factor and integrated from 1 Hz
 to 1 kHz. The servo and stage-2 figures are the baseband noise of those
-blocks, which chopping leaves in place, from 1 Hz to 1 kHz.
+blocks, which chopping leaves in place, from 1 Hz to 1 kHz. Stage 2's noise
+is taken at its own input and divided by the first stage's gain at 1 kHz.
 Usage: python3 -m measure.noise [FOLDER]  (default $SIGNOFF_DIR)
 """
 
@@ -21,7 +22,8 @@ from measure.waveform import MeasurementError, chopped_noise_uvrms, floor_densit
 
 CHOP_HZ = 1e5
 SERVO   = "xservo"
-STAGE2  = "xota.xstage2"
+STAGE2  = "xstage2"
+REFER_HZ = 1e3
 
 
 # ------------------------------------------------------------------------------
@@ -77,30 +79,33 @@ def group_rms(values, kind, group):
     return math.sqrt(sum(values[name] ** 2 for name in chosen))
 
 
-def band_gain(path, low=100.0, high=1000.0):
-    """Median closed-loop gain over the flat top of the band."""
-    frequency, (output, source) = read_wrdata(path, ["onoise_spectrum", "inoise_spectrum"])
-    chosen = (frequency >= low) & (frequency <= high)
-    if np.count_nonzero(chosen) < 3:
-        raise MeasurementError(f"fewer than three gain points from {low:g} to {high:g} Hz")
-    if np.any(source[chosen] <= 0) or np.any(output[chosen] <= 0):
-        raise MeasurementError("noise density is not positive")
-    return float(np.median(output[chosen] / source[chosen]))
+def gain_at(path, frequency=REFER_HZ):
+    """Closed-loop gain from a noise source to the output at one frequency of the run."""
+    points, (output, source) = read_wrdata(path, ["onoise_spectrum", "inoise_spectrum"])
+    index = int(np.argmin(np.abs(np.log(points / frequency))))
+    if abs(points[index] / frequency - 1) > 0.01:
+        raise MeasurementError(f"{path} has no point at {frequency:g} Hz")
+    if source[index] <= 0 or output[index] <= 0:
+        raise MeasurementError(f"{path}: noise density is not positive at {frequency:g} Hz")
+    return float(output[index] / source[index])
 
 
 def baseband(folder):
     values = read_summary(os.path.join(folder, "noise_devices.txt"))
-    gain = band_gain(os.path.join(folder, "noise_band.txt"))
+    stage2_values = read_summary(os.path.join(folder, "noise_stage2_devices.txt"))
 
     # The servo enters through Cdsl as the signal enters through Cin, so the
     # point-by-point input referral of ngspice holds for it.
     servo = group_rms(values, "inoise_total", SERVO)
 
-    # Stage 2 is referred through the in-band gain, not point by point. In
-    # operation it sees the first stage's gain at 100 kHz, which equals the
-    # DC gain because the Miller network sits behind xchop_dm, while the
-    # bench's 1 Gohm and 100 Gohm helpers bend H below 15 Hz.
-    stage2 = group_rms(values, "onoise_total", STAGE2) / gain
+    # Stage 2's devices are referred to its own input, where the static loop
+    # bends them exactly as it bends the source there. The first stage's gain
+    # then refers them to the electrodes, because in operation the signal
+    # they meet sits at the chopping frequency, far above that bend.
+    stage2_input = group_rms(stage2_values, "inoise_total", STAGE2)
+    gain_input = gain_at(os.path.join(folder, "noise_band.txt"))
+    gain_stage2 = gain_at(os.path.join(folder, "noise_stage2.txt"))
+    stage2 = stage2_input * gain_stage2 / gain_input
 
     return servo * 1e6, stage2 * 1e6
 

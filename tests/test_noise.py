@@ -20,7 +20,7 @@ def write_spectrum(path, columns, frequency, values):
     path.write_text(" frequency " + " ".join(columns) + "\n" + rows + "\n")
 
 
-def write_run(folder, gain=100.0):
+def write_run(folder, gain=100.0, stage2_gain=0.25):
     frequency = np.logspace(0, np.log10(3e5), 111)
     write_spectrum(folder / "noise.txt", ["inoise_spectrum"], frequency, [np.full_like(frequency, 24e-9)])
     write_spectrum(folder / "noise_source.txt", ["inoise_spectrum"], frequency, [np.full_like(frequency, 28e-9)])
@@ -34,6 +34,11 @@ def write_run(folder, gain=100.0):
                    [source * closed_loop, source])
     shutil.copy(CASES / "noise_devices.txt", folder / "noise_devices.txt")
 
+    # the same spectra referred to the source in series with stage 2's input
+    write_spectrum(folder / "noise_stage2.txt", ["onoise_spectrum", "inoise_spectrum"], band,
+                   [source * closed_loop, source * gain / stage2_gain])
+    shutil.copy(CASES / "noise_stage2_devices.txt", folder / "noise_stage2_devices.txt")
+
 
 # ------------------------------------------------------------------------------
 # Known answers
@@ -45,13 +50,20 @@ def test_servo_sums_device_totals_only():
 
 
 def test_stage2_leaves_out_stage1_and_the_parts():
-    values = noise.read_summary(CASES / "noise_devices.txt")
-    assert noise.group_rms(values, "onoise_total", "xota.xstage2") == pytest.approx(1e-4, rel=1e-9)
+    values = noise.read_summary(CASES / "noise_stage2_devices.txt")
+    assert noise.group_rms(values, "inoise_total", "xstage2") == pytest.approx(3e-4, rel=1e-9)
 
 
-def test_band_gain_ignores_the_low_frequency_droop(tmp_path):
-    write_run(tmp_path, gain=100.0)
-    assert noise.band_gain(tmp_path / "noise_band.txt") == pytest.approx(100.0, rel=1e-4)
+def test_gain_is_read_at_one_kilohertz(tmp_path):
+    write_run(tmp_path, gain=100.0, stage2_gain=0.25)
+    assert noise.gain_at(tmp_path / "noise_band.txt") == pytest.approx(100.0, rel=1e-6)
+    assert noise.gain_at(tmp_path / "noise_stage2.txt") == pytest.approx(0.25, rel=1e-6)
+
+
+def test_gain_at_a_frequency_outside_the_run_fails(tmp_path):
+    write_run(tmp_path)
+    with pytest.raises(MeasurementError):
+        noise.gain_at(tmp_path / "noise_band.txt", frequency=5e3)
 
 
 def test_command_prints_all_four_figures(tmp_path, capsys):
@@ -61,13 +73,20 @@ def test_command_prints_all_four_figures(tmp_path, capsys):
     assert f"vn_uvrms = {24e-9 * 1.110721 * math.sqrt(999) * 1e6:.4f}" in printed
     assert f"vn_total_uvrms = {28e-9 * 1.110721 * math.sqrt(999) * 1e6:.4f}" in printed
     assert "servo_uvrms = 0.5000" in printed
-    assert "stage2_uvrms = 1.0000" in printed
+    # 300 uVrms at stage 2's input, over a first-stage gain of 100/0.25
+    assert "stage2_uvrms = 0.7500" in printed
 
 
-def test_stage2_scales_with_the_inverse_of_the_gain(tmp_path, capsys):
-    write_run(tmp_path, gain=50.0)
+def test_stage2_follows_its_own_transfer_and_not_the_inputs(tmp_path, capsys):
+    write_run(tmp_path, gain=100.0, stage2_gain=0.5)
     assert noise.main(["noise", str(tmp_path)]) == 0
-    assert "stage2_uvrms = 2.0000" in capsys.readouterr().out
+    assert "stage2_uvrms = 1.5000" in capsys.readouterr().out
+
+
+def test_stage2_scales_with_the_inverse_of_the_input_gain(tmp_path, capsys):
+    write_run(tmp_path, gain=50.0, stage2_gain=0.25)
+    assert noise.main(["noise", str(tmp_path)]) == 0
+    assert "stage2_uvrms = 1.5000" in capsys.readouterr().out
 
 
 # ------------------------------------------------------------------------------
@@ -89,10 +108,11 @@ def test_summary_without_totals_fails(tmp_path):
 def test_absent_group_fails():
     values = noise.read_summary(CASES / "noise_devices.txt")
     with pytest.raises(MeasurementError):
-        noise.group_rms(values, "onoise_total", "xota.xstage3")
+        noise.group_rms(values, "onoise_total", "xstage3")
 
 
-@pytest.mark.parametrize("name", ["noise_devices.txt", "noise_band.txt"])
+@pytest.mark.parametrize("name", ["noise_devices.txt", "noise_band.txt", "noise_stage2.txt",
+                                  "noise_stage2_devices.txt"])
 def test_missing_baseband_file_fails_the_command(tmp_path, name):
     write_run(tmp_path)
     (tmp_path / name).unlink()
