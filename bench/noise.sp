@@ -75,7 +75,10 @@ rdsl_n DSN GN 100g noisy=0
 * to 1 kHz for the servo figure. The fourth refers the same noise to vx2, in
 * series with stage 2's input, because stage 2's baseband noise sees the
 * loop at the chopping frequency and not the static loop, whose summing-node
-* corner bends it below about 130 Hz.
+* corner bends it below about 130 Hz. The fifth gives each device's share of
+* the floor, because the servo's part of it is taken out: chop_srv and
+* chop_dm move the servo's noise near the chopping frequency to the chopping
+* frequency at the output, and its baseband noise is a figure of its own.
 
 .control
 set wr_singlescale
@@ -108,6 +111,10 @@ if abs(common) < 0.02 and abs(difference) < 0.02
   wrdata noise_stage2.txt onoise_spectrum inoise_spectrum
   setplot noise8
   print all > noise_stage2_devices.txt
+
+  noise v(outp,outn) vep lin 3 99k 101k 1
+  setplot noise10
+  print all > noise_chop_devices.txt
 else
   echo "info: operating point out of range, common $&common V, difference $&difference V"
 end

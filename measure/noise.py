@@ -5,8 +5,8 @@
 """Prints vn_uvrms, vn_total_uvrms, servo_uvrms and stage2_uvrms.
 
 The chopped figures take the white floor near the chopping frequency,
-multiplied by the square-wave demodulation factor and integrated from 1 Hz
-to 1 kHz. The servo and stage-2 figures are the baseband noise of those
+less the servo's part of it, multiplied by the square-wave demodulation
+factor and integrated from 1 Hz to 1 kHz. The servo and stage-2 figures are the baseband noise of those
 blocks, which chopping leaves in place, from 1 Hz to 1 kHz. Stage 2's noise
 is taken at its own input and divided by the first stage's gain at 1 kHz.
 Usage: python3 -m measure.noise [FOLDER]  (default $SIGNOFF_DIR)
@@ -30,9 +30,29 @@ REFER_HZ = 1e3
 # Chopped floor
 # ------------------------------------------------------------------------------
 
-def estimate(path):
+def floor(path):
     frequency, (density,) = read_wrdata(path, ["inoise_spectrum"])
-    return chopped_noise_uvrms(floor_density(frequency, density, CHOP_HZ))
+    return floor_density(frequency, density, CHOP_HZ)
+
+
+def servo_share(path):
+    """Fraction of the noise power near the chopping frequency that comes from the servo."""
+    values = read_summary(path)
+    share = (group_rms(values, "inoise_total", SERVO) / values["inoise_total"]) ** 2
+    if not 0 <= share < 1:
+        raise MeasurementError(f"{path}: the servo's share of the floor is {share:g}")
+    return share
+
+
+def estimates(folder):
+    """Chopped figures without and with the electrodes, the servo's floor taken out of both."""
+    amplifier = floor(os.path.join(folder, "noise.txt"))
+    total = floor(os.path.join(folder, "noise_source.txt"))
+    servo = amplifier * math.sqrt(servo_share(os.path.join(folder, "noise_chop_devices.txt")))
+    if total <= servo:
+        raise MeasurementError("the floor with the electrodes is below the servo's part")
+    return (chopped_noise_uvrms(math.sqrt(amplifier ** 2 - servo ** 2)),
+            chopped_noise_uvrms(math.sqrt(total ** 2 - servo ** 2)))
 
 
 # ------------------------------------------------------------------------------
@@ -100,8 +120,9 @@ def baseband(folder):
 
     # Stage 2's devices are referred to its own input, where the static loop
     # bends them exactly as it bends the source there. The first stage's gain
-    # then refers them to the electrodes, because in operation the signal
-    # they meet sits at the chopping frequency, far above that bend.
+    # at 1 kHz then refers them to the electrodes. It is the lowest first-stage
+    # gain in the band, and the static loop's summing-node bend is absent in
+    # operation, where the summing nodes carry the chopped signal.
     stage2_input = group_rms(stage2_values, "inoise_total", STAGE2)
     gain_input = gain_at(os.path.join(folder, "noise_band.txt"))
     gain_stage2 = gain_at(os.path.join(folder, "noise_stage2.txt"))
@@ -117,8 +138,7 @@ def baseband(folder):
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
     try:
-        amplifier = estimate(os.path.join(folder, "noise.txt"))
-        total = estimate(os.path.join(folder, "noise_source.txt"))
+        amplifier, total = estimates(folder)
         servo, stage2 = baseband(folder)
     except MeasurementError as error:
         print(f"noise: {error}", file=sys.stderr)

@@ -38,6 +38,7 @@ def write_run(folder, gain=100.0, stage2_gain=0.25):
     write_spectrum(folder / "noise_stage2.txt", ["onoise_spectrum", "inoise_spectrum"], band,
                    [source * closed_loop, source * gain / stage2_gain])
     shutil.copy(CASES / "noise_stage2_devices.txt", folder / "noise_stage2_devices.txt")
+    shutil.copy(CASES / "noise_chop_devices.txt", folder / "noise_chop_devices.txt")
 
 
 # ------------------------------------------------------------------------------
@@ -66,12 +67,28 @@ def test_gain_at_a_frequency_outside_the_run_fails(tmp_path):
         noise.gain_at(tmp_path / "noise_band.txt", frequency=5e3)
 
 
+def test_servo_share_of_the_floor():
+    # 0.96 and 0.72 of 2 uV: 0.36 of the power
+    assert noise.servo_share(CASES / "noise_chop_devices.txt") == pytest.approx(0.36, rel=1e-9)
+
+
+def test_servo_share_above_one_fails(tmp_path):
+    path = tmp_path / "noise_chop_devices.txt"
+    text = (CASES / "noise_chop_devices.txt").read_text()
+    path.write_text(text.replace("inoise_total = 2.0000000000e-06", "inoise_total = 1.0000000000e-06"))
+    with pytest.raises(MeasurementError):
+        noise.servo_share(path)
+
+
 def test_command_prints_all_four_figures(tmp_path, capsys):
     write_run(tmp_path)
     assert noise.main(["noise", str(tmp_path)]) == 0
     printed = capsys.readouterr().out
-    assert f"vn_uvrms = {24e-9 * 1.110721 * math.sqrt(999) * 1e6:.4f}" in printed
-    assert f"vn_total_uvrms = {28e-9 * 1.110721 * math.sqrt(999) * 1e6:.4f}" in printed
+
+    # the servo's 0.36 of the power is taken out of both floors as 14.4 nV/rtHz
+    assert f"vn_uvrms = {19.2e-9 * 1.110721 * math.sqrt(999) * 1e6:.4f}" in printed
+    total = math.sqrt(28e-9 ** 2 - 14.4e-9 ** 2)
+    assert f"vn_total_uvrms = {total * 1.110721 * math.sqrt(999) * 1e6:.4f}" in printed
     assert "servo_uvrms = 0.5000" in printed
     # 300 uVrms at stage 2's input, over a first-stage gain of 100/0.25
     assert "stage2_uvrms = 0.7500" in printed
@@ -112,7 +129,7 @@ def test_absent_group_fails():
 
 
 @pytest.mark.parametrize("name", ["noise_devices.txt", "noise_band.txt", "noise_stage2.txt",
-                                  "noise_stage2_devices.txt"])
+                                  "noise_stage2_devices.txt", "noise_chop_devices.txt"])
 def test_missing_baseband_file_fails_the_command(tmp_path, name):
     write_run(tmp_path)
     (tmp_path / name).unlink()
