@@ -10,7 +10,7 @@ xclock    VDD VSS CLK RST_N SERVO_ON CH CHB PS PSB PX PXB HOLD HOLDB
 +         P1 P1B P2 P2B RST RSTB SRV SRVB clockgen
 
 * input network
-xchop_in  VDD VSS INP INN CIP CIN PS PSB PX PXB HOLD HOLDB chop_in
+xchop_in  VDD VSS INP INN CIP CIN PS PSB PX PXB HOLD HOLDB VCM chop_in
 xcaps     CIP CIN FBP FBN DSP DSN GP GN VSS cap_array
 xpseudo   VDD VSS GP GN VG OUTP OUTN RST RSTB pseudo_res
 

@@ -8,6 +8,7 @@ chop_in bench: on-resistance of the four paths at VCM
 vdd  VDD 0 {vdd}
 vhi  HI  0 {vdd}
 vlo  LO  0 0
+vcmr VCMR 0 {vcm}
 
 * ------------------------------------------------------------------------------
 * Straight paths on (PS high), 1 mV across each
@@ -19,7 +20,7 @@ vsin SINA 0 {vcm}
 vmsn SINA SIN 0
 vsop SOP 0 {vcm-1m}
 vson SON 0 {vcm-1m}
-xstraight VDD 0 SIP SIN SOP SON HI LO LO HI LO HI chop_in
+xstraight VDD 0 SIP SIN SOP SON HI LO LO HI LO HI VCMR chop_in
 
 * ------------------------------------------------------------------------------
 * Crossed paths on (PX high), 1 mV across each
@@ -31,7 +32,7 @@ vxin XINA 0 {vcm}
 vmxn XINA XIN 0
 vxop XOP 0 {vcm-1m}
 vxon XON 0 {vcm-1m}
-xcrossed VDD 0 XIP XIN XOP XON LO HI HI LO LO HI chop_in
+xcrossed VDD 0 XIP XIN XOP XON LO HI HI LO LO HI VCMR chop_in
 
 .control
 set num_threads=1

@@ -28,7 +28,7 @@ rsn   VCM INN 5k
 
 * chop_in straight
 xbias    VDD 0 NB PB VG bias
-xchop_in VDD 0 INP INN CIP CIN HI LO LO HI LO HI chop_in
+xchop_in VDD 0 INP INN CIP CIN HI LO LO HI LO HI VCM chop_in
 xcaps    CIP CIN FBP FBN DSP DSN GP GN 0 cap_array
 xpseudo  VDD 0 GP GN VG OUTP OUTN LO HI pseudo_res
 xchop_fb VDD 0 OUTN OUTP FBP FBN HI LO chopper

@@ -28,7 +28,7 @@ rsn   EN  INN 5k
 
 * chop_in straight, CMFB in P1, servo plates at VCM
 xbias    VDD 0 NB PB VG bias
-xchop_in VDD 0 INP INN CIP CIN HI LO LO HI LO HI chop_in
+xchop_in VDD 0 INP INN CIP CIN HI LO LO HI LO HI VCM chop_in
 xcaps    CIP CIN FBP FBN VCM VCM GPA GNA 0 cap_array
 xpseudo  VDD 0 GPA GNA VG OUTP OUTN LO HI pseudo_res
 xchop_fb VDD 0 OUTN OUTP FBP FBN HI LO chopper

@@ -14,7 +14,8 @@ vlo LO  0 0
 vcin  CINA 0 {vcm}
 vmin  CINA IPI 0
 vcout OPI  0 {vcm-1m}
-xcin  VDD 0 IPI INI OPI ONI HI LO LO HI LO HI chop_in
+vcmr  VCMR 0 {vcm}
+xcin  VDD 0 IPI INI OPI ONI HI LO LO HI LO HI VCMR chop_in
 vini  INI 0 {vcm}
 voni  ONI 0 {vcm}
 

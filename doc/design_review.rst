@@ -133,9 +133,10 @@ Each was taken to the shortest simulation that shows it.
        alternates between 0 and 85 mV, a 42 mV baseband term that the
        servo cannot remove and that saturates the OTA for seconds.
      - serious
-     - While HOLD is high, chop_in opens all four switches and shorts the
-       Cin input plates. HOLD is released on the CLK falling edge after
-       RST, so GP and GN are released first.
+     - While HOLD is high, chop_in opens all four switches, shorts the Cin
+       input plates and holds them at VCM, so that the release of HOLD
+       steps no common mode onto GP and GN. HOLD is released on the CLK
+       falling edge after RST, so GP and GN are released first.
      - ``release`` testbench and the project row ``reset_release``
        (baseband GP - GN at most 100 uV, either sign of offset, no
        ``.ic`` on GP or GN). It reads 7.19 uV with the 50 ns step limit

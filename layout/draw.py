@@ -141,12 +141,15 @@ def chop_in():
     pmos_pair = pcell("pmos", w="12u", l="0.3u", ng="2")
     nmos_hold = pcell("nmos", w="1u", l="0.3u", ng="1")
     pmos_hold = pcell("pmos", w="2u", l="0.3u", ng="1")
+    nmos_level = pcell("nmos", w="2u", l="0.3u", ng="2")
+    pmos_level = pcell("pmos", w="4u", l="0.3u", ng="2")
 
     # columns and gates, left side mirrored by the right
     groups = [
-        (0.0,  nmos_pair, pmos_pair, ["OP", "IP", "ON"], ["PS", "PX"]),
-        (3.16, nmos_hold, pmos_hold, ["OP", "ON"],       ["HOLD"]),
-        (5.64, nmos_pair, pmos_pair, ["OP", "IN", "ON"], ["PX", "PS"]),
+        (0.0,  nmos_pair,  pmos_pair,  ["OP", "IP", "ON"],  ["PS", "PX"]),
+        (3.16, nmos_hold,  pmos_hold,  ["OP", "ON"],        ["HOLD"]),
+        (5.64, nmos_level, pmos_level, ["OP", "VCM", "ON"], ["HOLD", "HOLD"]),
+        (8.80, nmos_pair,  pmos_pair,  ["OP", "IN", "ON"],  ["PX", "PS"]),
     ]
     pmos_bottom, pmos_top = 6.3, 12.3
     strips, gates = [], []
