@@ -334,6 +334,30 @@ run (bench and corner) that showed them, all of 2026-12-25.
        0.89 there and their state still moves, so the preset is not the
        settled state at ff_hot.
      - Open.
+   * - noise
+     - The second stage's baseband figure read 2.70 uVrms at ff_hot. The
+       testbench referred stage 2's output noise through the in-band gain
+       of the static loop, which the summing-node corner (about 130 Hz at
+       ff_hot) bends, so the figure grew with the pseudo-resistors'
+       conductance and not with stage 2's noise.
+     - ``noise`` builds the OTA from its cells with a source, vx2, in series
+       with stage 2's input, refers stage 2's devices to it, and divides by
+       the first stage's gain at 1 kHz taken from the same runs. At ff_hot
+       stage 2 carries 42.7 uVrms at its input, the first stage's gain is
+       49.03 dB (``loop`` reads 49.15 dB), and the figure is 0.151 uVrms
+       (``signoff sim`` of ``noise`` at ff_hot).
+   * - noise
+     - The chopped estimate read 2.39 uVrms at ss_cold against 1.90 uVrms
+       before the servo buffers. A narrow noise run from 99 to 101 kHz at
+       ss_cold splits the floor's power as 41.5 % servo (44 nV/rtHz at the
+       input), 32.3 % input pair, 23.0 % stage 2 and 2.5 % chop_in. The
+       servo's noise near the chopping frequency passes chop_srv and then
+       chop_dm, which return it to the chopping frequency at the output, so
+       it never reaches the band, while the static testbench counts it
+       there. Its baseband noise is the servo figure of its own.
+     - The estimate takes the servo's share of the floor out, read from the
+       narrow run. ss_cold reads 1.826 uVrms and 1.876 uVrms with the
+       electrodes (``signoff sim`` of ``noise`` at ss_cold).
    * - noise, cmloop, servo bench
      - In the ``.ci/run`` of 6e953a5, with the servo's output buffers in:
        ``noise`` at tt printed no figure, because its operating point had
@@ -351,6 +375,22 @@ run (bench and corner) that showed them, all of 2026-12-25.
      - The baseband GP - GN after a reset release reads 27 to 283 uV
        against 100 uV in the ``.ci/run`` of 6e953a5, and 129 uV at ss_hot
        in a whole run with the new first stage and the first-cut servo
-       output, against 7.2 uV in the first cut. The internal nodes of these
-       runs are not read yet.
-     - Open.
+       output, against 7.2 uV in the first cut. A copy of ``release`` at tt
+       and +50 mV that saved the internal nodes shows two things. With the
+       servo held off, SOP - SON sits at +0.5 mV after the release, in the
+       nominal schematic, because nothing corrects the buffers' outputs
+       under the chopped Cdsl load. During HOLD the Cin plates float at the
+       summing-node level (0.477 V), and at the release of HOLD they jump to
+       VCM, a common-mode step of 123 mV that moves GP and GN by 87 to
+       94 mV and decays over about 1 ms. Imposed one at a time in scratch
+       copies, the figure (282.7 uV) read 115.2 uV with an ideal 1 Tohm in
+       place of each pseudo-resistor string, 197.0 uV with ideal switches
+       taking the plates to the electrodes' common mode during HOLD,
+       35.5 uV with 10 ohm across SOP and SON, and 23.4 uV with both of the
+       last two.
+     - chop_in gains a VCM pin and a transmission gate from each Cin plate
+       to it, on while HOLD is high, drawn beside the hold short. With it
+       alone the figure reads 21.9 uV at tt and +50 mV, and 25.6 and
+       168.4 uV at ss_hot and -50 and +50 mV (``signoff sim`` of
+       ``release``). SOP - SON must still be held at zero while the servo
+       is held off, as for the offset row.
