@@ -71,11 +71,13 @@ rdsl_n DSN GN 100g noisy=0
 * The operating point comes from a 20 ms transient. Taken from ngspice's
 * default 10 us fallback, the servo's pA sinks still carry about 20 nA, and
 * their noise swamps the rest. The first two runs give the white floor near
-* the chopping frequency. The third prints every device's noise from 1 Hz
-* to 1 kHz for the servo figure. The fourth refers the same noise to vx2, in
+* the chopping frequency. The third and fourth print every device's noise
+* from 1 Hz to 31.6 Hz and from 31.6 Hz to 1 kHz for the servo figure, which
+* splits the noise of the servo's chopped devices into its white and 1/f
+* parts from the two bands. The fifth refers the same noise to vx2, in
 * series with stage 2's input, because stage 2's baseband noise sees the
 * loop at the chopping frequency and not the static loop, whose summing-node
-* corner bends it below about 130 Hz. The fifth gives each device's share of
+* corner bends it below about 130 Hz. The sixth gives each device's share of
 * the floor, because the servo's part of it is taken out: chop_srv and
 * chop_dm move the servo's noise near the chopping frequency to the chopping
 * frequency at the output, and its baseband noise is a figure of its own.
@@ -100,20 +102,24 @@ if abs(common) < 0.02 and abs(difference) < 0.02
 
   alter rep noisy = 0
   alter ren noisy = 0
-  noise v(outp,outn) vep dec 20 1 1k 1
-  setplot noise5
-  wrdata noise_band.txt onoise_spectrum inoise_spectrum
+  noise v(outp,outn) vep dec 20 1 31.6228 1
   setplot noise6
+  print all > noise_low_devices.txt
+
+  noise v(outp,outn) vep dec 20 31.6228 1k 1
+  setplot noise7
+  wrdata noise_band.txt onoise_spectrum inoise_spectrum
+  setplot noise8
   print all > noise_devices.txt
 
   noise v(outp,outn) vx2 dec 20 1 1k 1
-  setplot noise7
+  setplot noise9
   wrdata noise_stage2.txt onoise_spectrum inoise_spectrum
-  setplot noise8
+  setplot noise10
   print all > noise_stage2_devices.txt
 
   noise v(outp,outn) vep lin 3 99k 101k 1
-  setplot noise10
+  setplot noise12
   print all > noise_chop_devices.txt
 else
   echo "info: operating point out of range, common $&common V, difference $&difference V"

@@ -18,12 +18,14 @@ import sys
 
 import numpy as np
 
-from measure.waveform import MeasurementError, chopped_noise_uvrms, floor_density, read_wrdata
+from measure.waveform import DEMODULATION, MeasurementError, chopped_noise_uvrms, floor_density, read_wrdata
 
-CHOP_HZ = 1e5
-SERVO   = "xservo"
-STAGE2  = "xstage2"
+CHOP_HZ  = 1e5
+SERVO    = "xservo"
+CHOPPED  = "xservo.xcore"
+STAGE2   = "xstage2"
 REFER_HZ = 1e3
+BAND     = (1.0, 10 ** 1.5, 1e3)
 
 
 # ------------------------------------------------------------------------------
@@ -82,21 +84,46 @@ def read_summary(path):
     return values
 
 
-def group_rms(values, kind, group):
-    """Root sum of squares of the device totals of one kind whose instance path holds the group.
+def group_power(values, kind, group, exclude=None, required=True):
+    """Sum of squares of the device totals of one kind whose instance path holds the group.
 
     ngspice lists each device's total followed by its parts, named as the total
     plus an underscore and the mechanism, so a name that extends another one is
-    a part and is skipped.
+    a part and is skipped. Devices under the excluded path are left out.
     """
     prefix = kind + "_"
     names = {name for name in values if name.startswith(prefix)}
     totals = [name for name in names
               if not any(name[:index] in names for index, char in enumerate(name) if char == "_")]
-    chosen = [name for name in totals if f".{group}." in name]
-    if not chosen:
+    chosen = [name for name in totals
+              if f".{group}." in name and not (exclude and f".{exclude}." in name)]
+    if not chosen and required:
         raise MeasurementError(f"no {kind} device of {group}")
-    return math.sqrt(sum(values[name] ** 2 for name in chosen))
+    return sum(values[name] ** 2 for name in chosen)
+
+
+def group_rms(values, kind, group):
+    return math.sqrt(group_power(values, kind, group))
+
+
+def chopped_power(low, high, band=BAND, chop=CHOP_HZ):
+    """In-band power that chopping leaves of a white plus 1/f noise.
+
+    The noise is known by its power in the two bands band[0:2] and band[1:3],
+    which fix its white density and its 1/f coefficient. Chopping keeps the
+    white part, times the demodulation factor, and moves the 1/f part to its
+    density at the chopping frequency.
+    """
+    width_low, width_high = band[1] - band[0], band[2] - band[1]
+    log_low, log_high = math.log(band[1] / band[0]), math.log(band[2] / band[1])
+    determinant = width_low * log_high - width_high * log_low
+    white = (low * log_high - high * log_low) / determinant
+    flicker = (width_low * high - width_high * low) / determinant
+    if min(white, flicker) < -1e-3 * max(white, flicker, 0.0):
+        raise MeasurementError("the chopped devices' noise is not white plus 1/f over the band")
+    white, flicker = max(white, 0.0), max(flicker, 0.0)
+    width = band[2] - band[0]
+    return DEMODULATION ** 2 * white * width + flicker * width / chop
 
 
 def gain_at(path, frequency=REFER_HZ):
@@ -110,13 +137,23 @@ def gain_at(path, frequency=REFER_HZ):
     return float(output[index] / source[index])
 
 
+def servo_power(low, high):
+    """In-band input power of the servo: its unchopped devices as they are, its chopped ones chopped."""
+    plain = sum(group_power(values, "inoise_total", SERVO, exclude=CHOPPED) for values in (low, high))
+    core = [group_power(values, "inoise_total", CHOPPED, required=False) for values in (low, high)]
+    if (core[0] > 0) != (core[1] > 0):
+        raise MeasurementError("the servo's chopped devices are in one band only")
+    return plain + (chopped_power(*core) if core[0] > 0 else 0.0)
+
+
 def baseband(folder):
-    values = read_summary(os.path.join(folder, "noise_devices.txt"))
+    low = read_summary(os.path.join(folder, "noise_low_devices.txt"))
+    high = read_summary(os.path.join(folder, "noise_devices.txt"))
     stage2_values = read_summary(os.path.join(folder, "noise_stage2_devices.txt"))
 
     # The servo enters through Cdsl as the signal enters through Cin, so the
     # point-by-point input referral of ngspice holds for it.
-    servo = group_rms(values, "inoise_total", SERVO)
+    servo = math.sqrt(servo_power(low, high))
 
     # Stage 2's devices are referred to its own input, where the static loop
     # bends them exactly as it bends the source there. The first stage's gain

@@ -33,6 +33,7 @@ def write_run(folder, gain=100.0, stage2_gain=0.25):
     write_spectrum(folder / "noise_band.txt", ["onoise_spectrum", "inoise_spectrum"], band,
                    [source * closed_loop, source])
     shutil.copy(CASES / "noise_devices.txt", folder / "noise_devices.txt")
+    shutil.copy(CASES / "noise_low_devices.txt", folder / "noise_low_devices.txt")
 
     # the same spectra referred to the source in series with stage 2's input
     write_spectrum(folder / "noise_stage2.txt", ["onoise_spectrum", "inoise_spectrum"], band,
@@ -47,7 +48,46 @@ def write_run(folder, gain=100.0, stage2_gain=0.25):
 
 def test_servo_sums_device_totals_only():
     values = noise.read_summary(CASES / "noise_devices.txt")
-    assert noise.group_rms(values, "inoise_total", "xservo") == pytest.approx(0.5e-6, rel=1e-9)
+    power = noise.group_power(values, "inoise_total", "xservo", exclude="xservo.xcore")
+    assert math.sqrt(power) == pytest.approx(0.5e-6, rel=1e-9)
+
+
+def test_chopped_power_keeps_white_and_moves_flicker():
+    # 10 nV/rtHz white and 1e-13 V^2 of 1/f coefficient, given by their two band powers
+    white, flicker = 1e-16, 1e-13
+    split = 10 ** 1.5
+    low = white * (split - 1) + flicker * math.log(split)
+    high = white * (1000 - split) + flicker * math.log(1000 / split)
+    expected = (math.pi / (2 * math.sqrt(2))) ** 2 * white * 999 + flicker * 999 / 1e5
+    assert noise.chopped_power(low, high) == pytest.approx(expected, rel=1e-6)
+
+
+def test_chopped_power_of_pure_flicker_is_its_density_at_the_chopping_frequency():
+    flicker = 1e-12
+    split = 10 ** 1.5
+    low, high = flicker * math.log(split), flicker * math.log(1000 / split)
+    assert noise.chopped_power(low, high) == pytest.approx(flicker * 999 / 1e5, rel=1e-6)
+
+
+def test_chopped_power_with_more_power_at_the_top_than_white_allows_fails():
+    with pytest.raises(MeasurementError):
+        noise.chopped_power(1e-12, 1e-14)
+
+
+def test_servo_power_chops_only_the_core():
+    low = noise.read_summary(CASES / "noise_low_devices.txt")
+    high = noise.read_summary(CASES / "noise_devices.txt")
+    # 0.2 and 0.5 uV plain, 1e-16 V^2/Hz and 1e-13 V^2 chopped
+    expected = 0.04e-12 + 0.25e-12 + 1.2337006 * 1e-16 * 999 + 1e-13 * 999 / 1e5
+    assert noise.servo_power(low, high) == pytest.approx(expected, rel=1e-6)
+
+
+def test_servo_core_in_one_band_only_fails(tmp_path):
+    path = tmp_path / "noise_low_devices.txt"
+    text = (CASES / "noise_low_devices.txt").read_text()
+    path.write_text("".join(line for line in text.splitlines(keepends=True) if "xcore" not in line))
+    with pytest.raises(MeasurementError):
+        noise.servo_power(noise.read_summary(path), noise.read_summary(CASES / "noise_devices.txt"))
 
 
 def test_stage2_leaves_out_stage1_and_the_parts():
@@ -89,7 +129,7 @@ def test_command_prints_all_four_figures(tmp_path, capsys):
     assert f"vn_uvrms = {19.2e-9 * 1.110721 * math.sqrt(999) * 1e6:.4f}" in printed
     total = math.sqrt(28e-9 ** 2 - 14.4e-9 ** 2)
     assert f"vn_total_uvrms = {total * 1.110721 * math.sqrt(999) * 1e6:.4f}" in printed
-    assert "servo_uvrms = 0.5000" in printed
+    assert "servo_uvrms = 0.6436" in printed
     # 300 uVrms at stage 2's input, over a first-stage gain of 100/0.25
     assert "stage2_uvrms = 0.7500" in printed
 
@@ -128,8 +168,9 @@ def test_absent_group_fails():
         noise.group_rms(values, "onoise_total", "xstage3")
 
 
-@pytest.mark.parametrize("name", ["noise_devices.txt", "noise_band.txt", "noise_stage2.txt",
-                                  "noise_stage2_devices.txt", "noise_chop_devices.txt"])
+@pytest.mark.parametrize("name", ["noise_devices.txt", "noise_low_devices.txt", "noise_band.txt",
+                                  "noise_stage2.txt", "noise_stage2_devices.txt",
+                                  "noise_chop_devices.txt"])
 def test_missing_baseband_file_fails_the_command(tmp_path, name):
     write_run(tmp_path)
     (tmp_path / name).unlink()
