@@ -242,14 +242,20 @@ case with its severity, the fix and the run that covers it.
        large inputs, and a Gm whose full-scale current is what the slew
        needs.
      - ``noise`` prints ``servo_uvrms``, held to 0.3 uVrms at every corner
-       by the row ``servo_noise``.
+       by the row ``servo_noise``. Devices in the servo's chopped core are
+       split into white and 1/f parts from two sub-bands and counted as
+       chopped. The servo's noise near the chopping frequency is left out
+       of the chopped estimate, since chop_srv and chop_dm keep it out of
+       the band.
    * - R16
      - The second stage's 1/f noise adds 0.83 uVrms at the input at tt,
        divided only by the first stage's gain.
      - serious
      - More first-stage gain and more driver area.
      - ``noise`` prints ``stage2_uvrms``, held to 0.3 uVrms at every corner
-       by the row ``stage2_noise``.
+       by the row ``stage2_noise``. It refers stage 2's devices to a source
+       in series with its input and divides by the first stage's gain at
+       1 kHz, which the static loop's summing-node corner leaves unbent.
    * - R17
      - The common mode of the servo's integrating nodes integrates every
        common-mode leakage current.
