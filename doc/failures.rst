@@ -322,9 +322,12 @@ run (bench and corner) that showed them, all of 2026-12-25.
        288 and 705 uV offsets. With the servo held off, its reset shorts
        the integrator outputs, and the buffers' own offsets stay on SOP
        and SON.
-     - Open. The reset must also short SOP to SON, or hold the Cdsl plates
+     - The reset must also short SOP to SON, or hold the Cdsl plates
        together, while the servo is held off, with the buffers made weak
-       enough that the short wins.
+       enough that the short wins. A scratch copy with 10 ohm across SOP
+       and SON, on the netlists with chop_in's plates held at VCM during
+       hold, read offsets of -5.2 to 7.7 uV over four samples, 19.6 uV at
+       3 sigma (``signoff sim`` of ``mismatch`` at tt, four samples).
    * - tone, servo
      - THD of -51.9 dB and a drift of 15.4 mV at ff_hot. A 0.4 ms scratch
        copy of ``tone`` at ff_hot and +50 mV that saved the servo's nodes
