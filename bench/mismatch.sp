@@ -50,6 +50,13 @@ coutn OUTN 0 2p
 
 .include bench/clock_state.inc
 
+* The truncation tolerance is 20 against ngspice's 7, which takes out about
+* a fifth of the time points at the chopping edges. Newton's tolerances,
+* which hold the charge on the summing nodes, still follow reltol. At 30
+* and a 250 ns step limit, the edge at 272.5 us put a 0.7 mV step on GP - GN
+* in two mismatch samples.
+.options trtol=20
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -63,6 +70,9 @@ save outp outn xdut.gp xdut.gn xdut.vg
 * 2 nS.
 option gmin=1e-15
 optran 1 1 1 50n 20u 1u
+
+* The step limit stays at 50 ns, because 100 ns raised the ripple of some
+* samples by up to 4 %.
 tran 20n 0.4m 0 50n
 wrdata mismatch.txt v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.vg)
 .endc

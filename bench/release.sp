@@ -44,9 +44,18 @@ coutp OUTP 0 2p
 coutn OUTN 0 2p
 
 
+* The truncation tolerance is 20 against ngspice's 7, which takes out about
+* a fifth of the time points at the chopping edges. Newton's tolerances,
+* which hold the charge on the summing nodes, still follow reltol. At 30
+* and a 250 ns step limit, the edge at 272.5 us put a 0.7 mV step on GP - GN
+* in two mismatch samples.
+.options trtol=20
+
 * Mean over ten whole chopping periods, well after the release.
 .control
 save xdut.gp xdut.gn
+
+* The step limit stays at 50 ns, because 100 ns moved the figure by 6 %.
 tran 20n 200u 0 50n
 let difference = v(xdut.gp) - v(xdut.gn)
 meas tran gpgn avg difference from=100u to=200u > /dev/null
