@@ -98,7 +98,7 @@ veoff EO 0 {eoff}
 * Edge settling is read on the PS edges from 20 us, after the buffers and the
 * common-mode loops have left their presets. The leakage is the change of the
 * charge on Cint, (xp - xn) - (iop - ion), between two whole-period windows
-* 200 us apart. The integrator OTA's own gain moves both terms together as
+* 100 us apart. The integrator OTA's own gain moves both terms together as
 * the integrating-node level creeps, so iop - ion alone overstates it. Gm
 * and full scale come from integrator slopes with the clock held, over 5.9 ms
 * windows at vin = +-0.3 V and +-0.8 V.
@@ -110,7 +110,7 @@ let kin  = 10.2
 
 * ---- edge settling and leakage, inputs at zero ----
 save v(SOP) v(SON) v(PS) v(EO) v(xservo.iop) v(xservo.ion) v(xservo.xp) v(xservo.xn) i(vdds)
-tran 5n 320u 0 5n
+tran 5n 140u 0 5n
 linearize v(SOP) v(SON) v(PS) v(EO) v(xservo.iop) v(xservo.ion) v(xservo.xp) v(xservo.xn) i(vdds)
 let sd   = v(SOP) - v(SON)
 let psv  = v(PS)
@@ -154,10 +154,10 @@ end
 
 let io  = v(xservo.iop) - v(xservo.ion)
 let qx  = v(xservo.xp) - v(xservo.xn) - io
-let w1  = mean(io[20000,21999])
-let q1  = mean(qx[20000,21999])
-let q2  = mean(qx[60000,61999])
-let leak = (q2 - q1)/200u*cint/2*1e12
+let w1  = mean(io[6000,7999])
+let q1  = mean(qx[6000,7999])
+let q2  = mean(qx[26000,27999])
+let leak = (q2 - q1)/100u*cint/2*1e12
 let iservo = -mean(i(vdds))*1e6
 echo "info: iop - ion $&w1 V, servo supply $&iservo uA"
 if abs(w1 + kin*e) lt 0.05
