@@ -170,7 +170,7 @@ the fix are given, and the fix is in the netlists.
        instance each with ``m``. That leaves 324 devices and cuts the load
        time by a third at the same iteration count, and ``polarity`` and
        ``cmloop`` give the same figures at tt (0.895 1/s, 81.48 deg). The
-       tone time-out is 45 minutes. A reltol of 1e-3 would halve the
+       tone time-out is 25 minutes. A reltol of 1e-3 would halve the
        iterations, but the +50 mV tone run at tt then walked the output to
        the rail within 300 us, so reltol stays at 1e-4.
    * - clockgen
@@ -337,6 +337,24 @@ run (bench and corner) that showed them, all of 2026-12-25.
        0.89 there and their state still moves, so the preset is not the
        settled state at ff_hot.
      - Open.
+   * - whole amplifier
+     - With trtol 30 and a 250 ns step limit, the CLK edge at 272.5 us put
+       a 0.7 mV step on GP - GN in mismatch samples 1 and 3, and tone at
+       ff_hot and +50 mV stopped with "timestep too small" at INP at
+       312.5 us (at 272.5 us with trtol 20). With trtol 20 and a 100 ns
+       limit, mismatch's ripple rose 1.3 to 4.1 %, because the output ramp
+       between edges steepened by about 3 %, release moved by 6.1 % and
+       polarity at ss_cold by 7.9 %.
+     - trtol 20 in the four whole-amplifier transients, a 100 ns step limit
+       in ``tone`` and 50 ns in ``mismatch``, ``release`` and ``polarity``.
+       Tone's figures moved by at most 0.87 dB of THD and 0.03 mV of drift,
+       mismatch's offsets by 0.02 uV, and their run times fell by 22 to 29 %
+       and 13 to 17 % (``signoff sim`` at tt, ss_cold and ff_hot).
+   * - servo bench
+     - The edge run lasted 320 us to read the leakage between windows
+       200 us apart, about 375 s of CPU a run.
+     - The windows are 100 us apart in a 140 us run. At tt and +50 mV the
+       leakage reads -0.0963 pA against -0.0960 pA and the run takes 118 s.
    * - noise
      - The second stage's baseband figure read 2.70 uVrms at ff_hot. The
        testbench referred stage 2's output noise through the in-band gain
