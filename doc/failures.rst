@@ -415,3 +415,22 @@ run (bench and corner) that showed them, all of 2026-12-25.
        168.4 uV at ss_hot and -50 and +50 mV (``signoff sim`` of
        ``release``). SOP - SON must still be held at zero while the servo
        is held off, as for the offset row.
+   * - servo, release
+     - With the servo held off, the buffers' series gates open and SOP is
+       shorted to SON and to ion (commit of this row's fix). The offset over
+       four samples fell to -0.64 to 0.59 uV, but ``release`` rose to 134.7
+       and 188.6 uV at tt and -50 and +50 mV, and 174 uV at ss_hot. Four
+       attempts on the held-off state were run at tt and +50 mV in scratch
+       copies. With the buffers left on and only the SOP-SON short, release
+       read 18.6 uV but the offsets of two samples read -97.5 and 129.1 uV,
+       because the buffers' offsets fight through the short. With SOP and
+       SON both tied to ion through matched gates, release read 192.2 uV,
+       so ion, the integrator's output in reset, is a poor level for the
+       Cdsl plates. With only the SOP buffer cut and SON's buffer driving
+       both, the offsets read -0.66 and -0.32 uV, but release's operating
+       point failed ("timestep too small"), because the cut buffer's loop
+       is open. With that buffer's feedback moved to its own output while
+       cut, release passed its 6-minute time-out.
+     - Open. The commit keeps both buffers cut and SOP and SON on ion, which
+       meets the offset row. The held-off level must come from a low
+       impedance that the release does not disturb.
