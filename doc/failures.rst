@@ -282,6 +282,32 @@ run (bench and corner) that showed them, all of 2026-12-25.
        rows). The attempt is the first of the servo noise row's recorded
        attempts.
    * - servo
+     - A second new servo was tried: hand-written, 67 MOS, an
+       undegenerated 10 nA NMOS pair whose currents a 3:1 PMOS mirror and
+       three 1:16 splitter stages divide (5.8 pS at tt, 0.23 Hz), a
+       single-stage unchopped integrator with the integrating nodes held at
+       VDD/3 by PMOS sinks, and the class-AB buffers cut off while held.
+       It met the offset (3.5 uV at 3 sigma over four samples) and its block
+       bench ran in 55 s. Its pull-up gates, coupled to the pull-down gates
+       and resting on PB through opposed diodes near 1 ms, pumped while the
+       SON buffer sourced the edge charge (84 nA on average), so the
+       buffer's offset crept by 4.8 mV/ms and ``tone`` at tt read 29.4 mV
+       of drift and -54.9 dB THD. A 1.5 Mohm rest with a 4u pull-up gave
+       drift within 0.07 mV and THD -61.1 and -60.0 dB, but settle_us of
+       0.81 to 0.92 us. The pull-up gate on PB (class A, 8u/2u) gave drift
+       within 0.11 mV and settle_us of 0.38 to 0.52 us, but THD -54.9 and
+       -53.8 dB at tt, -37.0 dB at ff_hot, and 4.4 uA in the servo. THD
+       follows the GP - GN residue area after the edges (1096 against 1817
+       mV ns). ``cmloop`` printed no figure at any corner, because the
+       integrating-node loop starts below 0 dB with its sinks off, and
+       ``noise`` printed only at ss_cold (7.82 uVrms of servo noise, most of
+       it the unchopped integrator pair and the buffers' mirrors), because
+       pA imbalances of the Gm's outputs below ngspice's abstol put 22 to
+       65 mV on the operating point's output.
+     - Not adopted. It is the second of the servo noise row's recorded
+       attempts and of the servo rework's. The first-cut integrator with
+       its buffers stays.
+   * - servo
      - The buffers' PMOS inputs keep their tail current only up to about
        0.63 V at ss_cold, while the integrator's outputs sit at VCM and
        swing to 0.80 V at 50 mV of offset.
