@@ -442,10 +442,15 @@ run (bench and corner) that showed them, all of 2026-12-25.
        ``release``). SOP - SON must still be held at zero while the servo
        is held off, as for the offset row.
    * - servo, release
-     - With the servo held off, the buffers' series gates open and SOP is
-       shorted to SON and to ion (commit of this row's fix). The offset over
-       four samples fell to -0.64 to 0.59 uV, but ``release`` rose to 134.7
-       and 188.6 uV at tt and -50 and +50 mV, and 174 uV at ss_hot. Four
+     - With the servo held off, the buffers' series gates opened and SOP
+       was shorted to SON and to ion. The offset over four samples fell to
+       -0.64 to 0.59 uV, but ``release`` rose to 134.7 and 188.6 uV at tt
+       and -50 and +50 mV, and 174 uV at ss_hot. In a whole ``signoff run``
+       of 5771636, ``tone`` at tt and -50 mV then read -25.1 dB of THD and
+       -20.3 mV of drift, with a 50 mV step of the output at 1.09 ms, and
+       ``noise`` lost its operating point at ss_hot and ff_hot (-0.12 and
+       -0.61 V of differential output). The same tone run with the previous
+       servo read -75.65 dB and -1.03 mV, and noise at ff_hot printed. Four
        attempts on the held-off state were run at tt and +50 mV in scratch
        copies. With the buffers left on and only the SOP-SON short, release
        read 18.6 uV but the offsets of two samples read -97.5 and 129.1 uV,
@@ -457,6 +462,6 @@ run (bench and corner) that showed them, all of 2026-12-25.
        point failed ("timestep too small"), because the cut buffer's loop
        is open. With that buffer's feedback moved to its own output while
        cut, release passed its 6-minute time-out.
-     - Open. The commit keeps both buffers cut and SOP and SON on ion, which
-       meets the offset row. The held-off level must come from a low
-       impedance that the release does not disturb.
+     - Taken back, so the offset row is open again. The held-off level
+       must come from a low impedance that neither the release nor the
+       running servo disturbs.
