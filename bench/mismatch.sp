@@ -50,12 +50,8 @@ coutn OUTN 0 2p
 
 .include bench/clock_state.inc
 
-* The truncation tolerance is 20 against ngspice's 7, which takes out about
-* a fifth of the time points at the chopping edges. Newton's tolerances,
-* which hold the charge on the summing nodes, still follow reltol. At 30
-* and a 250 ns step limit, the edge at 272.5 us put a 0.7 mV step on GP - GN
-* in two mismatch samples.
-.options trtol=20
+* ngspice's own truncation tolerance. At 20, sample 19 stopped with
+* "timestep too small" at the first CLK edge, and four others later at INP.
 
 .control
 set wr_singlescale
