@@ -27,46 +27,50 @@ The first stage is a current-reuse pair whose NMOS half drains into
 cascodes, with capacitors across the PMOS pair's gate-drain capacitance, so
 its gain holds at least 49 dB at every corner. The summing nodes are biased
 through PMOS pseudo-resistors of 0.11 to 0.47 Gohm, whose gate drive comes
-from a replica. The servo's integrator drives SOP and SON through one
-class-AB unity-gain buffer a side, and chop_srv switches on chop_in's phases
-through a path whose time constant matches the Cin path's.
+from a replica. While HOLD is high, chop_in shorts the Cin plates and holds
+them at VCM, so the release of hold steps no common mode onto the summing
+nodes. The servo's integrator drives SOP and SON through one class-AB
+unity-gain buffer a side, and chop_srv switches on chop_in's phases through
+a path whose time constant matches the Cin path's.
 
 ## 2 Results
 
-The table below gives each row of the specification and of the project with
-the figures of one run of `.ci/run` on a clean clone of commit 6e953a5 on
-2026-12-25. chop_in, cap_array and ota_pair are simulated from their
-C-only extraction, and every other cell from its schematic with estimated
-wire loads. No figure comes from the real-number model, which is not built
-yet.
+The table below gives each row of the specification and of the project.
+The figures come from one `signoff run signoff/ccia.toml` of commit 5771636
+on 2026-12-25, except where a row names a `signoff sim` of a later commit.
+The later commits take back the servo's held-off cut of 5771636 and keep
+ngspice's truncation tolerance in `mismatch`. chop_in, cap_array and
+ota_pair are simulated from their C-only extraction, and every other cell
+from its schematic with estimated wire loads. No figure comes from the
+real-number model, which is not built yet.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| Gain at +-50 mV, typical (function_typical) | 39 to 41 dB | 39.90 dB at -50 mV, 39.90 dB at +50 mV | met |
+| Gain at +-50 mV, typical (function_typical) | 39 to 41 dB | 39.90 dB at -50 mV (`signoff sim` of tone, servo of 051ce92), 39.90 dB at +50 mV | met |
 | Gain at +-50 mV, every corner (function_corners) | 39 to 41 dB | 39.68 dB (ff_hot) to 39.90 dB (tt) | met |
 | Gain (gain) | 39.5 to 40.5 dB | 39.68 dB (ff_hot) to 39.90 dB (tt) | met |
-| THD at +-50 mV | at most -60 dB | -75.7 to -80.6 dB at tt, -66.8 at ss_cold, -68.9 at ss_hot, -51.9 at ff_hot | open at ff_hot |
-| Power at +-50 mV, tt | at most 30 uW | 14.07 uW | met |
-| Noise, 1 Hz to 1 kHz (chopped estimate) | at most 2 uVrms | 2.39 at ss_cold, 2.42 at ss_hot, 1.73 at ff_hot; no figure at tt | open |
-| Phase margin | at least 55 deg | 89.8 to 90.2 deg (fc 4.28 kHz at ss_cold, 10.8 kHz at ff_hot) | met |
-| CM phase margin | at least 45 deg | 80.9 deg at ff_hot; no figure at tt, ss_cold, ss_hot | open |
+| THD at +-50 mV | at most -60 dB | -75.7 and -81.3 dB at tt, -66.4 at ss_cold, -68.9 at ss_hot, -51.9 at ff_hot | open at ff_hot |
+| Power at +-50 mV, tt | at most 30 uW | 13.67 uW | met |
+| Noise, 1 Hz to 1 kHz (chopped estimate) | at most 2 uVrms | 1.83 at ss_cold, 1.85 at ss_hot, 1.28 at ff_hot (`signoff sim` of 3049164 and 051ce92); no figure at tt | open at tt |
+| Phase margin | at least 55 deg | 89.8 to 90.2 deg | met |
+| CM phase margin | at least 45 deg | 80.9 deg at ff_hot (`.ci/run` of 6e953a5); no figure at tt and at the ss corners | open |
 | Start-up current | at least 10 nA | 206.8 nA at ss_cold to 628.6 nA at ff_hot | met |
 | Start-up time | at most 200 us | 40.8 us at ss_cold (1 us ramp) | met |
-| Offset, abs(mean) + 3 sigma, 24 samples | at most 50 uV | 3245 uV (sigma about 1.08 mV) | open |
-| Ripple, abs(mean) + 3 sigma, 24 samples | at most 50 mVpp | 31.58 mVpp (mean 12.4 mVpp) | met |
+| Offset, abs(mean) + 3 sigma, 24 samples | at most 50 uV | samples -1229 to 1345 uV (15 samples, `signoff sim` of 051ce92) | open |
+| Ripple, abs(mean) + 3 sigma, 24 samples | at most 50 mVpp | 0.5 to 23.0 mVpp in those samples; 31.58 mVpp at 3 sigma in the `.ci/run` of 6e953a5 | met |
 | First-stage gain (project) | at least 46 dB | 49.2 dB at ff_hot to 59.7 dB at tt | met |
-| Output drift over the tone window (project) | +-5 mV | -1.05 to 2.45 mV, but 15.4 mV at ff_hot and +50 mV | open at ff_hot |
+| Output drift over the tone window (project) | +-5 mV | -1.1 to 2.5 mV, but 15.5 mV at ff_hot and +50 mV | open at ff_hot |
 | Servo step settling (project) | at most 0.5 us | 0.15 us (ff_hot) to 0.41 us (ss_cold); no figure at ss_cold and -50 mV | open at ss_cold |
-| Servo baseband noise (project) | at most 0.3 uVrms | 10.1 to 11.7 uVrms; no figure at tt | open |
-| Second-stage baseband noise (project) | at most 0.3 uVrms | 0.14 at ss_cold, 0.29 at ss_hot, 2.70 at ff_hot; no figure at tt | open |
-| Reset release (project) | at most 100 uV | 27.3 to 282.7 uV | open |
-| Servo polarity (project) | at least 0 1/s | 0.62 (ss_cold) to 2.43 1/s (ff_hot) | met |
+| Servo baseband noise (project) | at most 0.3 uVrms | 10.1 to 11.7 uVrms | open |
+| Second-stage baseband noise (project) | at most 0.3 uVrms | 0.062 at ss_cold, 0.049 at ss_hot, 0.151 at ff_hot; no figure at tt | open at tt |
+| Reset release (project) | at most 100 uV | 21.9 uV at tt and +50 mV, 25.6 and 168.4 uV at ss_hot (`signoff sim` of 1a35783) | open at ss_hot |
+| Servo polarity (project) | at least 0 1/s | 0.59 (ss_cold) to 2.42 1/s (ff_hot) | met |
 | Own LU.b and wide-metal rules | 0 | 0 violations | met |
 
 Every open row, with its reason, is listed in `signoff/pending`, which every
-CI run prints. The residue of GP - GN after each chopping edge fell from a
-175 mV peak and 2697 mV ns of area in the first cut to 33 to 38 mV and 408
-to 847 mV ns. In the same run the drawn cells pass DRC and LVS and their own rows are
+CI run prints. The residue of GP - GN after each chopping edge is 35 to 38
+mV at its peak and 400 to 850 mV ns in area, against 175 mV and 2697 mV ns
+in the first cut. The drawn cells pass DRC and LVS and their own rows are
 met at every corner: chop_in's on-resistance is at most 3.24 kohm,
 cap_array's Cin/Cfb is 40.17 dB on the extraction, and ota_pair's gm1 is
 at least 39.8 uS.
@@ -85,13 +89,13 @@ The make targets are given in the following table.
 | `make gmid` | Writes the gm/ID tables to `build/gmid/`. |
 | `make netlists` | Types out `analog/cap_array.sp`, `analog/servo.sp` and `bench/servo_open.inc` from their scripts in `scripts/`. |
 
-CI is over the 30 minutes and 200 CPU-minutes aimed at. The run of `.ci/run`
-on a clean clone of commit 6e953a5 on 2026-12-25 took 49.7 minutes and
-312 CPU-minutes (user plus sys) on 8 cores. Its spec check took 37.6
-minutes and the three planted faults 11.3 minutes, and every fault was
-caught. The eight 1.2 ms tone runs take about 12 minutes each and the 24
-mismatch samples about 4 minutes each, and the servo still holds about
-170 MOS.
+The run of `.ci/run` on a clean clone of commit 6e953a5 on 2026-12-25 took
+49.7 minutes and 312 CPU-minutes (user plus sys) on 8 cores. The benches
+have since taken shorter time steps and a shorter servo edge run, and the
+feedback-clock fault is caught by the servo polarity row. A `signoff run
+signoff/ccia.toml` of commit 5771636 took 27.8 minutes and 182 CPU-minutes,
+its three planted faults 4.5 minutes of it. The 30 minutes and 200
+CPU-minutes aimed at are open until a clean-clone run records them.
 
 ## 4 Tools
 
