@@ -46,22 +46,12 @@ coutn OUTN 0 2p
 .include bench/clock_state.inc
 .include bench/preset.inc
 
-* The truncation tolerance is 20 against ngspice's 7, which takes out about
-* a fifth of the time points at the chopping edges. Newton's tolerances,
-* which hold the charge on the summing nodes, still follow reltol. At 30
-* and a 250 ns step limit, the edge at 272.5 us put a 0.7 mV step on GP - GN
-* in two mismatch samples.
-.options trtol=20
-
 * The measured period starts 0.2 ms after the presets.
 .control
 set wr_singlescale
 set wr_vecnames
 save outp outn vdd vdd#branch xdut.gp xdut.gn
-
-* A 250 ns step limit stopped the run at ff_hot with "timestep too small"
-* at INP, and cut the edge residue area by a tenth.
-tran 20n 1.2m 0 100n
+tran 20n 1.2m 0 50n
 wrdata tone.txt v(outp) v(outn) v(vdd) i(vdd) v(xdut.gp) v(xdut.gn)
 .endc
 

@@ -373,7 +373,12 @@ run (bench and corner) that showed them, all of 2026-12-25.
        polarity at ss_cold by 7.9 %.
      - trtol 20 in the four whole-amplifier transients, a 100 ns step limit
        in ``tone`` and 50 ns in ``mismatch``, ``release`` and ``polarity``.
-       Tone's figures moved by at most 0.87 dB of THD and 0.03 mV of drift,
+       In a whole run, tone at tt then stepped its output by about 50 mV at
+       one CLK edge, once at -50 mV (-25.1 dB, signoff run of 5771636) and
+       once at +50 mV (-26.3 dB, .ci/run of 5ad3dcb) with the same servo
+       that reads -75.7 and -81.3 dB at the default tolerance, so tone is
+       back at ngspice's trtol and a 50 ns limit. At first,
+       tone's figures moved by at most 0.87 dB of THD and 0.03 mV of drift,
        mismatch's offsets by 0.02 uV, and their run times fell by 22 to 29 %
        and 13 to 17 % (``signoff sim`` at tt, ss_cold and ff_hot).
    * - servo bench
