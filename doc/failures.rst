@@ -455,7 +455,10 @@ run (bench and corner) that showed them, all of 2026-12-25.
        -20.3 mV of drift, with a 50 mV step of the output at 1.09 ms, and
        ``noise`` lost its operating point at ss_hot and ff_hot (-0.12 and
        -0.61 V of differential output). The same tone run with the previous
-       servo read -75.65 dB and -1.03 mV, and noise at ff_hot printed. Four
+       servo read -75.65 dB and -1.03 mV, and noise at ff_hot printed. The
+       same output step later came at +50 mV with the previous servo (next
+       rows), so the tone failure belongs to tone's time steps, and only the
+       lost noise operating point to this servo change. Four
        attempts on the held-off state were run at tt and +50 mV in scratch
        copies. With the buffers left on and only the SOP-SON short, release
        read 18.6 uV but the offsets of two samples read -97.5 and 129.1 uV,
