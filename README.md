@@ -94,8 +94,9 @@ The run of `.ci/run` on a clean clone of commit 6e953a5 on 2026-12-25 took
 have since taken shorter time steps and a shorter servo edge run, and the
 feedback-clock fault is caught by the servo polarity row. A `signoff run
 signoff/ccia.toml` of commit 5771636 took 27.8 minutes and 182 CPU-minutes,
-its three planted faults 4.5 minutes of it. The 30 minutes and 200
-CPU-minutes aimed at are open until a clean-clone run records them.
+its three planted faults 4.5 minutes of it. The run of `.ci/run` on a
+clean clone of commit cc26575 took 32.6 minutes and 224 CPU-minutes, still
+over the 30 minutes and 200 CPU-minutes aimed at.
 
 ## 4 Tools
 
