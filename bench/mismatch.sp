@@ -50,8 +50,9 @@ coutn OUTN 0 2p
 
 .include bench/clock_state.inc
 
-* ngspice's own truncation tolerance. At 20, sample 19 stopped with
-* "timestep too small" at the first CLK edge, and four others later at INP.
+* The truncation tolerance is left at ngspice's default. At 20, sample 19
+* stopped with "timestep too small" at the first CLK edge, and four others
+* later at INP.
 
 .control
 set wr_singlescale
