@@ -65,13 +65,6 @@ coutn OUTN 0 2p
 * Runs, one per sign of eimp
 * ------------------------------------------------------------------------------
 
-* The truncation tolerance is 20 against ngspice's 7, which takes out about
-* a fifth of the time points at the chopping edges. Newton's tolerances,
-* which hold the charge on the summing nodes, still follow reltol. At 30
-* and a 250 ns step limit, the edge at 272.5 us put a 0.7 mV step on GP - GN
-* in two mismatch samples.
-.options trtol=20
-
 * Windows are three whole chopping periods (3000 points of 10 ns) at 30, 75
 * and 120 us. The first 30 us are skipped because the servo output common
 * mode and the integrating nodes settle from their presets there, and that

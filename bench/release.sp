@@ -44,13 +44,6 @@ coutp OUTP 0 2p
 coutn OUTN 0 2p
 
 
-* The truncation tolerance is 20 against ngspice's 7, which takes out about
-* a fifth of the time points at the chopping edges. Newton's tolerances,
-* which hold the charge on the summing nodes, still follow reltol. At 30
-* and a 250 ns step limit, the edge at 272.5 us put a 0.7 mV step on GP - GN
-* in two mismatch samples.
-.options trtol=20
-
 * Mean over ten whole chopping periods, well after the release.
 .control
 save xdut.gp xdut.gn
