@@ -381,6 +381,14 @@ run (bench and corner) that showed them, all of 2026-12-25.
        tone's figures moved by at most 0.87 dB of THD and 0.03 mV of drift,
        mismatch's offsets by 0.02 uV, and their run times fell by 22 to 29 %
        and 13 to 17 % (``signoff sim`` at tt, ss_cold and ff_hot).
+       ``release`` and ``polarity`` went back to the default tolerance
+       too. At the default, release reads 134.3 and 21.9 uV at tt, 175.7
+       and 185.3 uV at ss_cold, 25.6 and 168.4 uV at ss_hot, and 3.9 and
+       35.3 uV at ff_hot (-50 and +50 mV), against 138.0, 170.3 and
+       180.2, and 172.2 uV at trtol 20 where recorded, and polarity at
+       ss_cold reads 0.641 against 0.588 1/s. The two benches took 14.0
+       and 11.0 CPU-minutes over their corners (``signoff sim`` of
+       ``release`` and ``polarity``).
    * - servo bench
      - The edge run lasted 320 us to read the leakage between windows
        200 us apart, about 375 s of CPU a run.
