@@ -66,6 +66,11 @@ save outp outn xdut.gp xdut.gn xdut.vg
 * stop at the first chopping edge, and 1 fS is far below the pseudo-resistors'
 * 2 nS.
 option gmin=1e-15
+
+* Sample 12 stopped with "timestep too small" at INP at the CLK edge at
+* 372.5 us. A 1 fS shunt on every node, as small as gmin, takes it past.
+option rshunt=1e15
+
 optran 1 1 1 50n 20u 1u
 
 * The step limit stays at 50 ns, because 100 ns raised the ripple of some

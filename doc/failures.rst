@@ -389,6 +389,17 @@ run (bench and corner) that showed them, all of 2026-12-25.
        ss_cold reads 0.641 against 0.588 1/s. The two benches took 14.0
        and 11.0 CPU-minutes over their corners (``signoff sim`` of
        ``release`` and ``polarity``).
+   * - mismatch
+     - Sample 12 stopped with "timestep too small" at INP at the CLK edge at
+       372.5 us in every whole run since the chop_in plates went to VCM
+       during hold. A copy of the run that saved INP, the Cin plates, the
+       chop_in phases and CLK showed every node still, INP at 0.6 V, and
+       CLK at 0.36 V when the step collapsed, so the node that ngspice names
+       is not moving. Either a 45 ns step limit or a 1 fS shunt on every
+       node (ngspice's rshunt) took the run past the edge.
+     - ``mismatch`` sets rshunt to 1e15 ohm, as small as its gmin. Sample 12
+       then runs to 0.4 ms and reads an offset of -360.1 uV and a ripple of
+       1.96 mVpp (a copy of the sample's deck with the option added).
    * - servo bench
      - The edge run lasted 320 us to read the leakage between windows
        200 us apart, about 375 s of CPU a run.
