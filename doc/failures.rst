@@ -441,7 +441,20 @@ run (bench and corner) that showed them, all of 2026-12-25.
        rose from 1.90 and 1.98 uVrms to 2.39 and 2.42 uVrms at ss_cold and
        ss_hot. These were read from the runs' logs and figures only; the
        device behind each is not read yet.
-     - Open.
+     - Open. Later, copies of ``noise`` at tt that printed the servo's
+       nodes after the operating point showed where the 23.4 mV comes
+       from. Newton fails, so the operating point is the end of the
+       testbench's 20 ms transient, and the servo, whose time constant is
+       about a second, is still walking the output back. The differential
+       output read -30.4, -23.4 and -18.9 mV after 10, 20 and 40 ms, with
+       the integrating nodes within 5 uV of each other. Newton still failed
+       when started from the 20 ms solution. ngspice's own short fallback
+       with the servo's nodes set as .nodeset read -10.7 mV but left the
+       integrating-node sinks on (vxc at 0.46 V), the fault that the 20 ms
+       transient was chosen to avoid. A transient of 1 s or 5 s, or an
+       abstol of 1e-14 or 1e-15 A, did not finish within 10 to 15 minutes.
+       The earlier estimate, the servo's leakage over its Gm, is not what
+       the runs show.
    * - release
      - The baseband GP - GN after a reset release reads 27 to 283 uV
        against 100 uV in the ``.ci/run`` of 6e953a5, and 129 uV at ss_hot
