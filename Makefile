@@ -77,8 +77,6 @@ gmid:
 
 netlists:
 	$(PYTHON) scripts/cap_array.py > analog/cap_array.sp
-	$(PYTHON) scripts/servo.py > analog/servo.sp
-	$(PYTHON) scripts/servo.py --open > bench/servo_open.inc
 
 clean:
 	rm -rf build

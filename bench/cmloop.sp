@@ -99,10 +99,9 @@ iid   0   DY   0 ac 0
 * Servo with its common-mode loops opened
 * ------------------------------------------------------------------------------
 
-* scripts/servo.py writes this copy of the cell beside analog/servo.sp, with
-* the sink gates xcmkiop/xcmkion on vcmg in place of vcmc and xkp_*/xkn_*
-* on vxg in place of vxc.
-.include bench/servo_open.inc
+* servo_open sits in the servo's own file, and no instance here names the
+* servo cell, so the file is included by hand.
+.include analog/servo.sp
 
 * ------------------------------------------------------------------------------
 * Measurement
