@@ -41,22 +41,24 @@ xmon   ln0  dn  VDD VDD sg13_lv_pmos w=2u l=4u ng=1     as=0.68p ad=0.68p ps=4.6
 * the split is exact in the channel-charge sense and the X end is a
 * current-source output. Every device is 4u long, because the threshold of
 * these devices moves with length. In conductance units of a 2u/4u device,
-* each section has 15 at its input. A 1:16 section puts 15 x 15/16 to VSS
-* and 1 in series with the next section's 15, which together conduct 15/16.
-* The 1:8 section puts 14 x 15/16 to VSS and 2 x 15/16 to X.
+* a 1:16 section puts 15 x 15/16 to VSS and a series device that, with the
+* next section's input, conducts 15/16. The first series device (1) feeds
+* 15 and the second (1.0725) feeds 7.5. The 1:8 section puts 7 x 15/16 to
+* VSS and one 15/16 to X, because every um2 of gate and drain on X adds to
+* its leakage.
 * 0.14 nA/um at 3.9 nA in, far below the gm/ID 25 row at L 5u (tt, 15 nA/um)
 xlap   lp0  vx  VSS VDD sg13_lv_pmos w=1.875u l=4u ng=1 m=15 as=0.64p ad=0.64p ps=4.43u pd=4.43u
 xlsap  lp0  vx  lp1 VDD sg13_lv_pmos w=2u     l=4u ng=1      as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xlbp   lp1  vx  VSS VDD sg13_lv_pmos w=1.875u l=4u ng=1 m=15 as=0.64p ad=0.64p ps=4.43u pd=4.43u
-xlsbp  lp1  vx  lp2 VDD sg13_lv_pmos w=2u     l=4u ng=1      as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xlcp   lp2  vx  VSS VDD sg13_lv_pmos w=1.875u l=4u ng=1 m=14 as=0.64p ad=0.64p ps=4.43u pd=4.43u
-xlxp   lp2  vx  xp  VDD sg13_lv_pmos w=1.875u l=4u ng=1 m=2  as=0.64p ad=0.64p ps=4.43u pd=4.43u
+xlsbp  lp1  vx  lp2 VDD sg13_lv_pmos w=2.145u l=4u ng=1      as=0.73p ad=0.73p ps=4.97u pd=4.97u
+xlcp   lp2  vx  VSS VDD sg13_lv_pmos w=1.875u l=4u ng=1 m=7  as=0.64p ad=0.64p ps=4.43u pd=4.43u
+xlxp   lp2  vx  xp  VDD sg13_lv_pmos w=1.875u l=4u ng=1      as=0.64p ad=0.64p ps=4.43u pd=4.43u
 xlan   ln0  vx  VSS VDD sg13_lv_pmos w=1.875u l=4u ng=1 m=15 as=0.64p ad=0.64p ps=4.43u pd=4.43u
 xlsan  ln0  vx  ln1 VDD sg13_lv_pmos w=2u     l=4u ng=1      as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xlbn   ln1  vx  VSS VDD sg13_lv_pmos w=1.875u l=4u ng=1 m=15 as=0.64p ad=0.64p ps=4.43u pd=4.43u
-xlsbn  ln1  vx  ln2 VDD sg13_lv_pmos w=2u     l=4u ng=1      as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xlcn   ln2  vx  VSS VDD sg13_lv_pmos w=1.875u l=4u ng=1 m=14 as=0.64p ad=0.64p ps=4.43u pd=4.43u
-xlxn   ln2  vx  xn  VDD sg13_lv_pmos w=1.875u l=4u ng=1 m=2  as=0.64p ad=0.64p ps=4.43u pd=4.43u
+xlsbn  ln1  vx  ln2 VDD sg13_lv_pmos w=2.145u l=4u ng=1      as=0.73p ad=0.73p ps=4.97u pd=4.97u
+xlcn   ln2  vx  VSS VDD sg13_lv_pmos w=1.875u l=4u ng=1 m=7  as=0.64p ad=0.64p ps=4.43u pd=4.43u
+xlxn   ln2  vx  xn  VDD sg13_lv_pmos w=1.875u l=4u ng=1      as=0.64p ad=0.64p ps=4.43u pd=4.43u
 
 * ---- integrating-node level ----
 
