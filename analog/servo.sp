@@ -14,7 +14,8 @@
 * tails, 31.25 nA each
 * Two series devices: a single NMOS of the stack's 1u/32u drew 1.9 times the
 * stack's current at tt and 2.5 at ss_cold (lower threshold of a long
-* channel), and 32u is past the model's 10u. These stay within 10 %.
+* channel), and 32u is past the model's 10u. These two carry 0.96 to 1.07
+* times the stack's current over the four corners.
 * gm/ID 20 at L 10u (tt), 73 nA/um
 xtgp_0 sgp  NB tgp VSS sg13_lv_nmos w=0.43u l=10u ng=1 as=0.15p ad=0.15p ps=1.54u pd=1.54u
 xtgp_1 tgp  NB VSS VSS sg13_lv_nmos w=0.43u l=10u ng=1 as=0.15p ad=0.15p ps=1.54u pd=1.54u
