@@ -4,9 +4,9 @@
 * ==============================================================================
 * The OTA is built here from its leaf cells, wired as in ota.sp, so that its
 * two common-mode loops can be opened: the first-stage CMFB at its sense
-* inputs, and the output CMFB at CMC. The servo is a copy of its cell with
-* the gates of its two sets of common-mode sinks taken out to pins: the
-* output CMFB at vcmc, and the integrating-node CMFB at vxc. Each break uses
+* inputs, and the output CMFB at CMC. The servo is its servo_open form,
+* which brings the gates of its two sets of common-mode sinks out to pins:
+* the output CMFB at vcmc, and the integrating-node CMFB at vxc. Each break uses
 * Middlebrook's double injection, T = (Tv Ti - 1)/(Tv + Ti + 2), driven in
 * common mode.
 

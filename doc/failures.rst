@@ -400,6 +400,37 @@ run (bench and corner) that showed them, all of 2026-12-25.
      - ``mismatch`` sets rshunt to 1e15 ohm, as small as its gmin. Sample 12
        then runs to 0.4 ms and reads an offset of -360.1 uV and a ripple of
        1.96 mVpp (a copy of the sample's deck with the option added).
+   * - servo
+     - The servo was written again by hand in 78 MOS, with the same
+       topology and currents, so that the whole-amplifier runs take less
+       time. A single 1u/32u NMOS in place of a tail stack of eight 1u/4u
+       drew 56.5 nA against 29.3 nA at tt, because long NMOS channels have
+       a lower threshold, and 32 um lies past the model's 10 um range.
+     - Each stack of eight became two 0.43u/10u devices in series (0.96 to
+       1.07 of the stack's current over the four corners), each stack of
+       four one 1.15u/10u PMOS.
+   * - servo
+     - The 2^11 R-2R ladder became three sections of 1:16, 1:16 and 1:8.
+       With two fingers on the integrating node, the leakage there read
+       0.101 pA at ss_hot against 0.063 pA with the R-2R ladder, because the
+       gate and drain area on that node sets it.
+     - One finger on the node, seven to VSS, and a wider series device
+       ahead of it read 0.069 pA. The new ladder divides closer to 1/2048
+       than the R-2R one, which lost 17 % of its current to its own gates at
+       4 nA in at tt, so Gm rose by 4 to 10 % (6.88 pS and a 0.274 Hz corner
+       at tt, 10.2 pS and 0.406 Hz at ff_hot), and the full-scale current
+       by 2 to 17 %. ``tone`` at tt and +50 mV read the same figures in
+       440 s against 628 s, and the servo bench's runs fell from about 130 s
+       to about 88 s (``signoff sim`` at each corner).
+   * - noise
+     - With the first ladder above, ``noise`` at ss_cold gave no figure,
+       because its operating point held 133 mV of differential output. A
+       trace of the 20 ms transient showed the output at +0.67 V 1 ms after
+       the start (-45 mV with the previous servo), decaying with about 9 ms
+       through the testbench's 1 Gohm stand-ins, and still at 91 mV after
+       20 ms.
+     - With one finger on the integrating node the figure is back at
+       1.826 uVrms. The testbench stays sensitive to the servo's start-up.
    * - servo bench
      - The edge run lasted 320 us to read the leakage between windows
        200 us apart, about 375 s of CPU a run.

@@ -8,7 +8,7 @@ the two OTA stages, and a Gm-C DC servo cancels up to +-60 mV of electrode
 offset through its own chopper and capacitors. The netlists are SPICE on the
 kit's sg13_lv MOS, cap_cmim and rhigh, sized from gm/ID tables that the
 project sweeps in ngspice at each corner. They are hand-written, except
-`analog/cap_array.sp` and `analog/servo.sp`, which scripts type out.
+`analog/cap_array.sp`, which a script types out.
 
 ## 1 Block diagram
 
@@ -87,7 +87,7 @@ The make targets are given in the following table.
 | `make images` | Writes the PNG pictures of the drawn cells in `doc/`. |
 | `make crossings` | Runs each block's shortest testbench at the crossing corners of `crossings/ccia.toml`, outside CI. The figures are in `doc/crossings.rst`. |
 | `make gmid` | Writes the gm/ID tables to `build/gmid/`. |
-| `make netlists` | Types out `analog/cap_array.sp`, `analog/servo.sp` and `bench/servo_open.inc` from their scripts in `scripts/`. |
+| `make netlists` | Types out `analog/cap_array.sp` from its script in `scripts/`. |
 
 The run of `.ci/run` on a clean clone of commit 6e953a5 on 2026-12-25 took
 49.7 minutes and 312 CPU-minutes (user plus sys) on 8 cores. The benches
@@ -117,7 +117,7 @@ The folders are given in the following table.
 | `measure/` | Waveform measurements used by the testbenches, with tests in `tests/` |
 | `layout/` | The drawing script of the core, its PCell helper, the own rules check and the picture script |
 | `gmid/` | gm/ID sweep of sg13_lv MOS at each corner |
-| `scripts/` | Generators of the regular netlists |
+| `scripts/` | Generator of the capacitor array's netlist |
 | `signoff/` | Sign-off configurations, the locked limits, and the pending list |
 | `crossings/` | The crossing corners, run outside CI |
 | `doc/` | Design review, design failures, crossings and pictures of the drawn cells |
