@@ -7,7 +7,7 @@
 * bias and clocks
 xbias     VDD VSS NB PB VG bias
 xclock    VDD VSS CLK RST_N SERVO_ON CH CHB PS PSB PX PXB HOLD HOLDB
-+         P1 P1B P2 P2B RST RSTB SRV SRVB clockgen
++         P1 P1B P2 P2B RST RSTB SRV SRVB SPS SPSB SPX SPXB clockgen
 
 * input network
 xchop_in  VDD VSS INP INN CIP CIN PS PSB PX PXB HOLD HOLDB VCM chop_in
@@ -20,6 +20,6 @@ xchop_fb  VDD VSS OUTN OUTP FBP FBN CH CHB chopper
 
 * dc servo
 xservo    VDD VSS NB PB OUTP OUTN VCM SRV SRVB SOP SON servo
-xchop_srv VDD VSS SOP SON DSP DSN PS PSB PX PXB chop_srv
+xchop_srv VDD VSS SOP SON DSP DSN SPS SPSB SPX SPXB SRVB SRV VCM chop_srv
 
 .ends ccia

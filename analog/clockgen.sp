@@ -62,7 +62,7 @@ xtfs VDD VSS Q  S  CKN CK  clockgen_tg
 * ------------------------------------------------------------------------------
 
 .subckt clockgen VDD VSS CLK RST_N SERVO_ON CH CHB PS PSB PX PXB HOLD HOLDB
-+ P1 P1B P2 P2B RST RSTB SRV SRVB
++ P1 P1B P2 P2B RST RSTB SRV SRVB SPS SPSB SPX SPXB
 
 * clock input
 xin   VDD VSS CLK   CLKN  clockgen_inv wn=0.5u wp=1u
@@ -111,6 +111,15 @@ xps   VDD VSS CHB   HOLD  PS    clockgen_nor2  wn=0.6u wp=2u
 xpsb  VDD VSS CH    HOLDB PSB   clockgen_nand2 wn=1u   wp=1u
 xpx   VDD VSS CH    HOLD  PX    clockgen_nor2  wn=0.6u wp=2u
 xpxb  VDD VSS CHB   HOLDB PXB   clockgen_nand2 wn=1u   wp=1u
+
+* servo chopper enables, low while the servo is held off
+* The gates are chop_in's at a quarter of the width, with SRVB in place of
+* HOLD (SRV is only high once HOLD is low), so chop_srv switches on chop_in's
+* edges with the same gate delay.
+xsps  VDD VSS CHB   SRVB  SPS   clockgen_nor2  wn=0.15u wp=0.5u
+xspsb VDD VSS CH    SRV   SPSB  clockgen_nand2 wn=0.25u wp=0.25u
+xspx  VDD VSS CH    SRVB  SPX   clockgen_nor2  wn=0.15u wp=0.5u
+xspxb VDD VSS CHB   SRV   SPXB  clockgen_nand2 wn=0.25u wp=0.25u
 
 * non-overlapping phases
 * The gap is the delay of the four long-channel inverters plus one NOR.

@@ -29,7 +29,7 @@ vsrv SRVS 0 pwl(0 {vdd} 80u {vdd} 80.005u 0 92u 0 92.005u {vdd})
 rsrv SRVS SERVO_ON 1k
 
 xdut VDD VSS CLK RST_N SERVO_ON CH CHB PS PSB PX PXB HOLD HOLDB
-+ P1 P1B P2 P2B RST RSTB SRV SRVB clockgen
++ P1 P1B P2 P2B RST RSTB SRV SRVB SPS SPSB SPX SPXB clockgen
 
 * ------------------------------------------------------------------------------
 * Loads

@@ -42,7 +42,7 @@ xcmfb    VDD 0 NB PB OUTP OUTN VCM CMCF HI LO LO HI  cmfb
 
 * servo enabled, chop_srv straight
 xservo    VDD 0 NB PB OUTP OUTN VCM HI LO SOP SON CMR CMF XCR XCF servo_open
-xchop_srv VDD 0 SOP SON DSP DSN HI LO LO HI chop_srv
+xchop_srv VDD 0 SOP SON DSP DSN HI LO LO HI LO HI VCM chop_srv
 
 * DC paths for .op only: 10 Mohm to VG defines the summing nodes against
 * the MIM series resistance, and 100 Gohm across each Cfb closes the

@@ -45,7 +45,7 @@ vx2       X2C X2P 0 ac 0
 xstage2   VDD 0 NB PB X2P X2N OUTP OUTN CMC               ota_stage2
 xcmfb     VDD 0 NB PB OUTP OUTN VCM CMC HI LO LO HI       cmfb
 xservo    VDD 0 NB PB OUTP OUTN VCM HI LO SOP SON servo
-xchop_srv VDD 0 SOP SON DSP DSN HI LO LO HI chop_srv
+xchop_srv VDD 0 SOP SON DSP DSN HI LO LO HI LO HI VCM chop_srv
 
 coutp OUTP 0 2p
 coutn OUTN 0 2p

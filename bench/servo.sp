@@ -30,7 +30,7 @@ xcp   VDD PB cap_cmim w=18u l=18u
 vclk  CLKS 0 pulse(0 {vdd} 2.5u 5n 5n 4.995u 10u)
 rclk  CLKS CLK 1k
 xdut  VDD 0 CLK RST_N SERVO_ON CH CHB PS PSB PX PXB HOLD HOLDB
-+     P1 P1B P2 P2B RST RSTB SRV SRVB clockgen
++     P1 P1B P2 P2B RST RSTB SRV SRVB SPS SPSB SPX SPXB clockgen
 .ic v(xdut.xfrst.a)=0     v(xdut.xfrst.s)=0
 .ic v(xdut.xfhld.a)=0     v(xdut.xfhld.s)=0
 .ic v(xdut.xfsrv.a)={vdd} v(xdut.xfsrv.s)={vdd}
@@ -44,7 +44,7 @@ vin   OUTP OUTN dc 0
 rcm   OUTN VCM 1
 
 xservo VDDS 0 NB PB OUTP OUTN VCM SRV SRVB SOP SON servo
-xchop  VDD 0 SOP SON DSP DSN PS PSB PX PXB chop_srv
+xchop  VDD 0 SOP SON DSP DSN SPS SPSB SPX SPXB SRVB SRV VCM chop_srv
 
 * Cdsl, 10 units a side, top plate on the summing node
 xcd_p0 GP DSP cap_cmim w=7.4u l=7.4u
