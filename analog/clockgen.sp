@@ -116,10 +116,10 @@ xpxb  VDD VSS CHB   HOLDB PXB   clockgen_nand2 wn=1u   wp=1u
 * The gates are chop_in's at a quarter of the width, with SRVB in place of
 * HOLD (SRV is only high once HOLD is low), so chop_srv switches on chop_in's
 * edges with the same gate delay.
-xsps  VDD VSS CHB   SRVB  SPS   clockgen_nor2  wn=0.15u wp=0.5u
-xspsb VDD VSS CH    SRV   SPSB  clockgen_nand2 wn=0.25u wp=0.25u
-xspx  VDD VSS CH    SRVB  SPX   clockgen_nor2  wn=0.15u wp=0.5u
-xspxb VDD VSS CHB   SRV   SPXB  clockgen_nand2 wn=0.25u wp=0.25u
+xsps  VDD VSS SRVB  CHB   SPS   clockgen_nor2  wn=0.15u wp=0.5u
+xspsb VDD VSS SRV   CH    SPSB  clockgen_nand2 wn=0.25u wp=0.25u
+xspx  VDD VSS SRVB  CH    SPX   clockgen_nor2  wn=0.15u wp=0.5u
+xspxb VDD VSS SRV   CHB   SPXB  clockgen_nand2 wn=0.25u wp=0.25u
 
 * non-overlapping phases
 * The gap is the delay of the four long-channel inverters plus one NOR.
@@ -143,6 +143,8 @@ xo2   VDD VSS P2N   P2    clockgen_inv
 xo2b  VDD VSS P2I   P2B   clockgen_inv
 
 * wire loads
+xw_rstn RST_N    VSS cparasitic c=5f
+xw_son  SERVO_ON VSS cparasitic c=5f
 xw_clkn CLKN VSS cparasitic c=5f
 xw_ckd  CKD  VSS cparasitic c=5f
 xw_ckbd CKBD VSS cparasitic c=5f
