@@ -2,11 +2,12 @@
 * chop_srv.sp  servo chopper on the input chopper's phases
 * ==============================================================================
 
-* The cell runs on PS/PSB/PX/PXB, the nets that drive chop_in, so both
-* choppers switch on the same edges through the same gate delay. Its path
-* into Cdsl (10 units) is given ten times the resistance of the Cin path (102
-* units): switches of a tenth of chop_in's width, and 51 kohm in place of the
-* 5 kohm electrode.
+* The cell runs on SPS/SPSB/SPX/SPXB, which clockgen gates from CH and CHB
+* with chop_in's gates at a quarter of their width, so both choppers switch
+* on the same edges through the same gate delay. Its path into Cdsl (10
+* units) is given ten times the resistance of the Cin path (102 units):
+* switches of a tenth of chop_in's width, and 51 kohm in place of the 5 kohm
+* electrode. HOLD is SRVB, high while the servo is held off.
 .subckt chop_srv VDD VSS IP IN OP ON PS PSB PX PXB HOLD HOLDB VCM
 
 * series resistors, 32 squares of rhigh, ahead of the switches so that a
