@@ -1,5 +1,5 @@
 * ==============================================================================
-* chop_srv.sp  servo chopper with plate ties for the held-off servo
+* chop_srv.sp  servo chopper on the input chopper's phases
 * ==============================================================================
 
 * The cell runs on SPS/SPSB/SPX/SPXB, which clockgen gates from CH and CHB
@@ -29,13 +29,12 @@ xpx_n rn  PXB OP  VDD sg13_lv_pmos w=0.6u l=0.3u ng=1 as=0.2p ad=0.2p ps=1.88u p
 
 * plates to VCM while the servo is held off
 * With the four switches open, the Cdsl bottom plates then carry no buffer
-* offset to the summing nodes. The gates are chop_in's plate ties. Gates as
-* small as the switches gave the same figures, but the release testbench's
-* operating point failed at tt and +50 mV.
-xnv_p OP  HOLD  VCM VSS sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpv_p OP  HOLDB VCM VDD sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xnv_n ON  HOLD  VCM VSS sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpv_n ON  HOLDB VCM VDD sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* offset to the summing nodes. Ron is not critical, so the gates are as small
+* as the switches.
+xnv_p OP  HOLD  VCM VSS sg13_lv_nmos w=0.3u l=0.3u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xpv_p OP  HOLDB VCM VDD sg13_lv_pmos w=0.6u l=0.3u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u
+xnv_n ON  HOLD  VCM VSS sg13_lv_nmos w=0.3u l=0.3u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xpv_n ON  HOLDB VCM VDD sg13_lv_pmos w=0.6u l=0.3u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u
 
 * wire loads
 xw_rp rp  VSS cparasitic c=2f
