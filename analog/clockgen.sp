@@ -113,8 +113,8 @@ xpx   VDD VSS CH    HOLD  PX    clockgen_nor2  wn=0.6u wp=2u
 xpxb  VDD VSS CHB   HOLDB PXB   clockgen_nand2 wn=1u   wp=1u
 
 * servo chopper enables, low while the servo is held off
-* The gates are chop_in's at a quarter of the width and load, with SRVB in
-* place of HOLD (SRV is only high once HOLD is low), so chop_srv switches
+* The gates are chop_in's at a quarter of the width, with SRVB in place
+* of HOLD (SRV is only high once HOLD is low), so chop_srv switches
 * within 0.1 ns of chop_in at every corner. The inputs are in the reverse
 * order of chop_in's gates, because in the same order the release testbench
 * stopped with "timestep too small" at CLK edges at ss_hot.
