@@ -62,7 +62,7 @@ xtfs VDD VSS Q  S  CKN CK  clockgen_tg
 * ------------------------------------------------------------------------------
 
 .subckt clockgen VDD VSS CLK RST_N SERVO_ON CH CHB PS PSB PX PXB HOLD HOLDB
-+ P1 P1B P2 P2B RST RSTB SRV SRVB
++ P1 P1B P2 P2B RST RSTB SRV SRVB SPS SPSB SPX SPXB
 
 * clock input
 xin   VDD VSS CLK   CLKN  clockgen_inv wn=0.5u wp=1u
@@ -112,6 +112,17 @@ xpsb  VDD VSS CH    HOLDB PSB   clockgen_nand2 wn=1u   wp=1u
 xpx   VDD VSS CH    HOLD  PX    clockgen_nor2  wn=0.6u wp=2u
 xpxb  VDD VSS CHB   HOLDB PXB   clockgen_nand2 wn=1u   wp=1u
 
+* servo chopper enables, low while the servo is held off
+* The gates are chop_in's at a quarter of the width, with SRVB in place
+* of HOLD (SRV is only high once HOLD is low), so chop_srv switches
+* within 0.1 ns of chop_in at every corner. The inputs are in the reverse
+* order of chop_in's gates, because in the same order the release testbench
+* stopped with "timestep too small" at CLK edges at ss_hot.
+xsps  VDD VSS SRVB  CHB   SPS   clockgen_nor2  wn=0.15u wp=0.5u
+xspsb VDD VSS SRV   CH    SPSB  clockgen_nand2 wn=0.25u wp=0.25u
+xspx  VDD VSS SRVB  CH    SPX   clockgen_nor2  wn=0.15u wp=0.5u
+xspxb VDD VSS SRV   CHB   SPXB  clockgen_nand2 wn=0.25u wp=0.25u
+
 * non-overlapping phases
 * The gap is the delay of the four long-channel inverters plus one NOR.
 xnp1  VDD VSS CHB   P2D   P1I   clockgen_nor2
@@ -134,6 +145,8 @@ xo2   VDD VSS P2N   P2    clockgen_inv
 xo2b  VDD VSS P2I   P2B   clockgen_inv
 
 * wire loads
+xw_rstn RST_N    VSS cparasitic c=5f
+xw_son  SERVO_ON VSS cparasitic c=5f
 xw_clkn CLKN VSS cparasitic c=5f
 xw_ckd  CKD  VSS cparasitic c=5f
 xw_ckbd CKBD VSS cparasitic c=5f
