@@ -363,6 +363,28 @@ run (bench and corner) that showed them, all of 2026-12-25.
        0.89 there and their state still moves, so the preset is not the
        settled state at ff_hot.
      - Open.
+   * - chop_srv, mismatch, release
+     - With the servo held off, the buffers' offsets (SOP - SON of 2.75 and
+       6.71 mV in two samples) reached the summing nodes through Cdsl.
+     - chop_srv opens its four switches while the servo is held off and
+       ties both Cdsl bottom plates to VCM through transmission gates of
+       the switches' size, as chop_in does with the Cin plates during
+       hold. Its phases (SPS, SPX and their complements) come from copies
+       of chop_in's phase gates in clockgen at a quarter of the width, with
+       SRVB in place of HOLD, and lag chop_in's by at most 0.09 ns at the
+       four corners. The running servo is not touched. Offsets over four
+       samples read -1.08 to 1.26 uV (``signoff sim`` of ``mismatch`` at tt,
+       four samples), and release reads 5.9 to 73.7 uV wherever it ran.
+   * - clockgen, release
+     - With the servo phase gates' inputs in chop_in's order, ``release`` at
+       ss_hot stopped at CLK edges with "timestep too small", and ngspice's
+       debug output showed a NaN solution. A 1 fS shunt on every node, a
+       1 ohm or 1 pF drive on RST_N, or an input buffer did not help.
+     - The gates' inputs are reversed. ``release`` at tt and +50 mV then has
+       no figure, because its operating point turns to NaN. Gates as large
+       as chop_in's ties (1u/2u) mended that run but stopped ss_hot at
+       -50 mV and put ``noise`` at ff_hot 0.56 mV outside its guard, so
+       they were taken back. The cause of the NaN is open.
    * - whole amplifier
      - With trtol 30 and a 250 ns step limit, the CLK edge at 272.5 us put
        a 0.7 mV step on GP - GN in mismatch samples 1 and 3, and tone at
@@ -533,6 +555,5 @@ run (bench and corner) that showed them, all of 2026-12-25.
        point failed ("timestep too small"), because the cut buffer's loop
        is open. With that buffer's feedback moved to its own output while
        cut, release passed its 6-minute time-out.
-     - Taken back, so the offset row is open again. The held-off level
-       must come from a low impedance that neither the release nor the
-       running servo disturbs.
+     - Taken back. The Cdsl plates are held at VCM instead while the
+       servo is held off (chop_srv row below).
