@@ -556,4 +556,4 @@ run (bench and corner) that showed them, all of 2026-12-25.
        is open. With that buffer's feedback moved to its own output while
        cut, release passed its 6-minute time-out.
      - Taken back. The Cdsl plates are held at VCM instead while the
-       servo is held off (chop_srv row below).
+       servo is held off (chop_srv row above).
