@@ -34,6 +34,9 @@ def read_wrdata(path, columns):
         raise MeasurementError(f"{path} has rows of unequal length")
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path} holds a value that is not finite")
+    # ngspice can write a breakpoint's time twice; the later row is kept
+    repeated = np.append(np.diff(data[:, 0]) == 0, False)
+    data = data[~repeated]
     found = {name.lower(): index for index, name in enumerate(header)}
     missing = [name for name in columns if name.lower() not in found]
     if missing:

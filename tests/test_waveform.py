@@ -212,3 +212,19 @@ def test_noise_command_fails_without_the_source_run(tmp_path):
     rows = "\n".join(f" {f:.6e} 2.4e-08" for f in frequency)
     (tmp_path / "noise.txt").write_text(" frequency inoise_spectrum\n" + rows + "\n")
     assert noise.main(["noise", str(tmp_path)]) == 1
+
+
+def test_repeated_time_keeps_the_later_row(tmp_path):
+    path = tmp_path / "repeated.txt"
+    path.write_text(" time v(outp)\n 0.0 1.0\n 1.0 2.0\n 1.0 5.0\n 2.0 3.0\n")
+    time, (outp,) = read_wrdata(path, ["v(outp)"])
+    assert list(time) == [0.0, 1.0, 2.0]
+    assert list(outp) == [1.0, 5.0, 3.0]
+
+
+def test_time_going_back_fails_the_window(tmp_path):
+    path = tmp_path / "backwards.txt"
+    path.write_text(" time v(outp)\n 0.0 1.0\n 2.0 2.0\n 1.0 5.0\n 3.0 3.0\n")
+    time, values = read_wrdata(path, ["v(outp)"])
+    with pytest.raises(MeasurementError):
+        window(time, values, 0.0, 3.0)
