@@ -68,9 +68,11 @@ rdsl_n DSN GN 100g noisy=0
 * ------------------------------------------------------------------------------
 * Analyses
 * ------------------------------------------------------------------------------
-* The operating point comes from a 20 ms transient. Taken from ngspice's
+* The operating point comes from a 40 ms transient. Taken from ngspice's
 * default 10 us fallback, the servo's pA sinks still carry about 20 nA, and
-* their noise swamps the rest. The first two runs give the white floor near
+* their noise swamps the rest. After 20 ms the servo had not yet walked the
+* output back inside the 20 mV guard at tt. Each analysis repeats the
+* transient. The first two runs give the white floor near
 * the chopping frequency. The third and fourth print every device's noise
 * from 1 Hz to 31.6 Hz and from 31.6 Hz to 1 kHz for the servo figure, which
 * splits the noise of the servo's chopped devices into its white and 1/f
@@ -85,7 +87,7 @@ rdsl_n DSN GN 100g noisy=0
 .control
 set wr_singlescale
 set wr_vecnames
-optran 0 0 0 10u 20m 0
+optran 0 0 0 10u 40m 0
 op
 let common = (v(outp) + v(outn))/2 - v(vcm)
 let difference = v(outp) - v(outn)
