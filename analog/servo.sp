@@ -192,7 +192,7 @@ xw_pd2 pd2  VSS cparasitic c=5f
 * The pull-up gate follows the pull-down gate through a cap and rests at
 * PB through two opposed diode-connected PMOS. The inner nodes are pins,
 * because the testbenches preset them by name.
-.subckt servo_buffer VDD VSS PB IN OUT by bd bz bs
+.subckt servo_buffer VDD VSS NB PB IN OUT by bd bz bs
 
 * tail, one PB unit: 250 nA
 xbt    bs   PB   VDD VDD sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -210,13 +210,17 @@ xbo    by   bd   VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.34p ad=0.34p ps=2.68
 xbn    OUT  by   VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xbp    OUT  bz   VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* pull-up rest level, minimum width and long so that the pull-up gate
-* follows through the cap at the edge
-xbu    bz   bz   PB  VDD sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xbd    PB   PB   bz  VDD sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* Pull-up rest. The diode sets the pull-up current at DC and brings the
+* gate back within a few us, so the edges do not pump the rest level.
+* Opposed diodes to PB took milliseconds and crept through the tone.
+* diode near gm/ID 12 at L 10u, sink of two near gm/ID 20 at L 10u (tt),
+* about 10 nA; 0.14 uS against 0.33 pF holds the edge kick for about 2 us
+xbu    bz   bz   VDD VDD sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xbs    bz   NB   bk  VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xbr    bk   NB   VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * pull-up coupling and loop compensation
-xbb    bz   by   cap_cmim w=10u l=10u
+xbb    bz   by   cap_cmim w=14u l=14u
 xbk    OUT  by   cap_cmim w=6u l=6u
 
 * wire load
@@ -230,8 +234,8 @@ xw_out OUT  VSS cparasitic c=5f
 
 .subckt servo VDD VSS NB PB OUTP OUTN VCM SRV SRVB SOP SON
 xintegrator VDD VSS NB PB OUTP OUTN SRV SRVB xp xn vx iop ion vcmc vcmc vxc vxc servo_integrator
-xbuffera    VDD VSS PB iop SOP bya bda bza bsa servo_buffer
-xbufferb    VDD VSS PB ion SON byb bdb bzb bsb servo_buffer
+xbuffera    VDD VSS NB PB iop SOP bya bda bza bsa servo_buffer
+xbufferb    VDD VSS NB PB ion SON byb bdb bzb bsb servo_buffer
 .ends servo
 
 * ------------------------------------------------------------------------------
@@ -242,6 +246,6 @@ xbufferb    VDD VSS PB ion SON byb bdb bzb bsb servo_buffer
 * for the common-mode loop testbench.
 .subckt servo_open VDD VSS NB PB OUTP OUTN VCM SRV SRVB SOP SON vcmc vcmg vxc vxg
 xintegrator VDD VSS NB PB OUTP OUTN SRV SRVB xp xn vx iop ion vcmc vcmg vxc vxg servo_integrator
-xbuffera    VDD VSS PB iop SOP bya bda bza bsa servo_buffer
-xbufferb    VDD VSS PB ion SON byb bdb bzb bsb servo_buffer
+xbuffera    VDD VSS NB PB iop SOP bya bda bza bsa servo_buffer
+xbufferb    VDD VSS NB PB ion SON byb bdb bzb bsb servo_buffer
 .ends servo_open

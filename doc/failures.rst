@@ -357,12 +357,29 @@ run (bench and corner) that showed them, all of 2026-12-25.
    * - tone, servo
      - THD of -51.9 dB and a drift of 15.4 mV at ff_hot. A 0.4 ms scratch
        copy of ``tone`` at ff_hot and +50 mV that saved the servo's nodes
-       shows SOP - SON at -455 mV against -509 mV on the integrator
-       outputs, creeping by 16 mV over 400 us while the integrator outputs
-       held within 1.4 mV. The buffers' differential transfer is about
-       0.89 there and their state still moves, so the preset is not the
-       settled state at ff_hot.
-     - Open.
+       seemed to show SOP - SON at -455 mV against -509 mV on the integrator
+       outputs, but that was a plain mean of ngspice's unevenly spaced time
+       points, which crowd at the edges. Averaged over time, SOP - SON reads
+       -508.0 mV against -509.2 mV, a transfer of 0.998. What moved was the
+       buffers' pull-up gates: they rested at PB through two opposed diodes,
+       which take milliseconds, and started 50 mV below PB at ff_hot, so
+       they rose by 32 and 44 mV over the run and the servo drew 8.6 uA.
+       With SOP and SON replaced by constant sources, the amplifier still
+       read -54.8 dB and 8.5 mV, and -78.5 dB and -0.1 mV with GP and GN
+       preset at the real VG (0.545 V at ff_hot) instead of 0.474 V. So the
+       summing-node preset made most of the failure, as GP and GN crept to
+       VG at about 25 mV/ms through the window.
+     - GP and GN take their own operating point in ``tone`` and
+       ``polarity``. Each pull-up gate rests on a PMOS diode fed by about
+       10 nA from NB, with a 14 um coupling capacitor, and settles within
+       about 20 us. ``tone`` at ff_hot reads -63.9 and -63.1 dB and drifts
+       by 1.9 and -1.9 mV (+50 and -50 mV), tt -83.2 dB and -0.01 mV at
+       +50 mV, with 28.2 uW at ff_hot and 13.1 uW at tt (``signoff sim`` of
+       ``tone``). A 20 Mohm rhigh rest was tried and cut the coupling to
+       about 0.3 through its substrate capacitance (settling 0.73 to
+       0.90 us); a class-A mirror buffer left a 26 to 33 mV offset at
+       4.5 uA. The buffers now hold 10 MOS a side, so the servo holds
+       80 MOS.
    * - chop_srv, mismatch, release
      - With the servo held off, the buffers' offsets (SOP - SON of 2.75 and
        6.71 mV in two samples) reached the summing nodes through Cdsl.
