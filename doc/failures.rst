@@ -471,6 +471,16 @@ run (bench and corner) that showed them, all of 2026-12-25.
      - With one finger on the integrating node the figure is back at
        1.826 uVrms. The testbench stays sensitive to the servo's start-up.
    * - servo bench
+     - At ff_hot the servo testbench prints a leakage of -158.2 and
+       158.2 pA at +50 and -50 mV, against 0.07 to 0.11 pA at the other
+       corners and a full scale of 2.1 pA, with the previous servo too
+       (-156.4 pA). It follows the sign of eoff. ``tone`` at ff_hot does not
+       show it (drift within 1.9 mV, where 158 pA would move the output by
+       tens of mV over the window), so it may be the integrator outputs
+       still leaving their preset, whose swing the charge on the nodes'
+       parasitic capacitance follows. The nodes have not been read.
+     - Open. No row judges the leakage.
+   * - servo bench
      - The edge run lasted 320 us to read the leakage between windows
        200 us apart, about 375 s of CPU a run.
      - The windows are 100 us apart in a 140 us run. At tt and +50 mV the
