@@ -73,6 +73,10 @@ coutn OUTN 0 2p
 set num_threads=1
 save v(outp) v(outn) v(xdut.sop) v(xdut.son) v(vcm) v(ei)
 
+* GP and GN take their operating point, as in tone, which needs a gmin far
+* below the pseudo-resistors' conductance
+option gmin=1e-15
+
 set valid = 1
 foreach pass 1 2
   if $pass eq 2

@@ -51,6 +51,11 @@ coutn OUTN 0 2p
 set wr_singlescale
 set wr_vecnames
 save outp outn vdd vdd#branch xdut.gp xdut.gn
+
+* GP and GN take their operating point through the pseudo-resistors. With
+* the default gmin of 1 pS the operating point at ss_cold fell back to gmin
+* stepping, which lost the presets and left the clockgen in reset.
+option gmin=1e-15
 tran 20n 1.2m 0 50n
 wrdata tone.txt v(outp) v(outn) v(vdd) i(vdd) v(xdut.gp) v(xdut.gn)
 .endc
