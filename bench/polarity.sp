@@ -41,8 +41,7 @@ ren  EN INN 5k
 cpadp INP 0 1p
 cpadn INN 0 1p
 
-vclk CLKS 0 pulse(0 {vdd} 2.5u 5n 5n 4.995u 10u)
-rclk CLKS CLK 1k
+.include bench/clock_source.inc
 
 * ------------------------------------------------------------------------------
 * Amplifier and loads
@@ -73,8 +72,7 @@ coutn OUTN 0 2p
 set num_threads=1
 save v(outp) v(outn) v(xdut.sop) v(xdut.son) v(vcm) v(ei)
 
-* GP and GN take their operating point, as in tone, which needs a gmin far
-* below the pseudo-resistors' conductance
+* gmin as in mismatch, far below the pseudo-resistors' conductance
 option gmin=1e-15
 
 set valid = 1

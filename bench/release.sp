@@ -33,8 +33,7 @@ ren  EN INN 5k
 cpadp INP 0 1p
 cpadn INN 0 1p
 
-vclk CLKS 0 pulse(0 {vdd} 2.5u 5n 5n 4.995u 10u)
-rclk CLKS CLK 1k
+.include bench/clock_source.inc
 
 * ------------------------------------------------------------------------------
 * Amplifier and loads

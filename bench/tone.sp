@@ -33,8 +33,7 @@ ren  EN INN 5k
 cpadp INP 0 1p
 cpadn INN 0 1p
 
-vclk CLKS 0 pulse(0 {vdd} 2.5u 5n 5n 4.995u 10u)
-rclk CLKS CLK 1k
+.include bench/clock_source.inc
 
 * ------------------------------------------------------------------------------
 * Amplifier and loads
@@ -52,9 +51,7 @@ set wr_singlescale
 set wr_vecnames
 save outp outn vdd vdd#branch xdut.gp xdut.gn
 
-* GP and GN take their operating point through the pseudo-resistors. With
-* the default gmin of 1 pS the operating point at ss_cold fell back to gmin
-* stepping, which lost the presets and left the clockgen in reset.
+* gmin as in mismatch, far below the pseudo-resistors' conductance
 option gmin=1e-15
 tran 20n 1.2m 0 50n
 wrdata tone.txt v(outp) v(outn) v(vdd) i(vdd) v(xdut.gp) v(xdut.gn)

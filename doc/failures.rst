@@ -368,9 +368,13 @@ run (bench and corner) that showed them, all of 2026-12-25.
        read -54.8 dB and 8.5 mV, and -78.5 dB and -0.1 mV with GP and GN
        preset at the real VG (0.545 V at ff_hot) instead of 0.474 V. So the
        summing-node preset made most of the failure, as GP and GN crept to
-       VG at about 25 mV/ms through the window.
-     - GP and GN take their own operating point in ``tone`` and
-       ``polarity``. Each pull-up gate rests on a PMOS diode fed by about
+       VG at about 25 mV/ms through the window. Without their preset, the
+       operating point at ss_cold and -50 mV fell back to a transient that
+       lost every other preset and left the clockgen in reset, and the
+       output railed (-17.6 dB).
+     - GP and GN are preset at 0.540 V where the supply is above 1.26 V
+       (ff_hot) and 0.474 V elsewhere, and ``tone`` and ``polarity`` take
+       a gmin of 1 fS. Each pull-up gate rests on a PMOS diode fed by about
        10 nA from NB, with a 14 um coupling capacitor, and settles within
        about 20 us. ``tone`` at ff_hot reads -63.9 and -63.1 dB and drifts
        by 1.9 and -1.9 mV (+50 and -50 mV), tt -83.2 dB and -0.01 mV at
@@ -428,6 +432,28 @@ run (bench and corner) that showed them, all of 2026-12-25.
        ss_cold reads 0.641 against 0.588 1/s. The two benches took 14.0
        and 11.0 CPU-minutes over their corners (``signoff sim`` of
        ``release`` and ``polarity``).
+   * - whole amplifier
+     - Runs stopped with "timestep too small" about 1.5 to 2 ns into a CLK
+       edge (mismatch samples 9, 11, 12, 15 and 20 of earlier netlists,
+       release at ss_hot, tone at tt and -50 mV) with a NaN solution.
+       A preload library that logged each OSDI evaluation showed the cause.
+       A 2 ns step across the clock tree's switching was rejected, and
+       ngspice then started the PSP devices from the rejected solution, not
+       from the accepted one (its own devices predict from the accepted
+       history). From there the clockgen flip-flops' Newton iteration ran
+       past 1 MV, where PSP returns NaN, and every smaller retry started
+       from NaN. Every one of the 509 devices evaluated finite at the last
+       accepted state, and one PSP device stays finite up to 1e5 V on its
+       drain. The trouble node that ngspice names (INP, RST_N) is the last
+       one that failed the ordinary test, not the cause.
+     - tone, mismatch, release and polarity draw each 5 ns CLK edge as ten
+       0.5 ns segments, so ngspice crosses it in steps of at most 0.5 ns.
+       The stored failing runs then ran to the end, and at tt release,
+       mismatch and tone moved within their numerical noise (release 9.50
+       against 9.30 uV, offsets within 0.006 uV, THD -80.70 against
+       -80.81 dB). The runs hold 11 to 13 % more time points. The cause
+       lies in ngspice's retry and in the model's lack of voltage limiting,
+       and is not mended here.
    * - mismatch
      - Sample 12 stopped with "timestep too small" at INP at the CLK edge at
        372.5 us in every whole run since the chop_in plates went to VCM
@@ -470,6 +496,36 @@ run (bench and corner) that showed them, all of 2026-12-25.
        20 ms.
      - With one finger on the integrating node the figure is back at
        1.826 uVrms. The testbench stays sensitive to the servo's start-up.
+   * - servo, noise
+     - The servo's baseband noise read 10.1 uVrms at ss_cold. The device
+       lists of ``noise`` at tt and ss_cold put 73 % of its power in the
+       buffers' 0.5u/1u load mirrors, in weak inversion, 7.6 to 8.2 % in the
+       integrator's input pair and about as much in the buffers' inputs, all
+       of it 1/f noise.
+     - 0.5u/10u load mirrors and 20u/2u buffer inputs gave 5.11 uVrms at
+       ss_cold, 5.23 at tt and 7.40 at ff_hot, where the integrating-node
+       sinks lead the low band (``signoff sim`` of ``noise``), with the
+       buffers' earlier pull-up rest. With the pull-ups on their biased
+       diode (the tone and servo row above), the same sizes settled in
+       0.635 us at ff_hot and 0.49 us at ss_hot, and 0.5u/5u, 0.5u/3u and
+       0.5u/2u mirrors with 20u inputs in 0.53, 0.52 and 0.51 us at ff_hot,
+       so the buffers keep their 0.5u/1u mirrors and 10u inputs, and the
+       servo noise stays at 10.1 to 11.7 uVrms. A 1u/10u mirror settled in
+       0.515 us at ss_hot, 20u/4u inputs in 0.815 us at ss_cold, and 1u/10u
+       integrator mirrors, which gave 4.69 uVrms, in 0.66 us at ss_cold.
+   * - servo, noise
+     - A chopped integrator was tried in a scratch copy: the tail and pair
+       in a subcircuit of their own, four matched 0.15u/0.13u NMOS switches
+       at the input and four on the pair's drain currents, 86 MOS in all.
+       The servo testbench at tt read -96.5 and 96.5 pA into the integrating
+       nodes at +50 and -50 mV, with settling of 0.715 us. The sign follows
+       eoff, so it is not unequal injection: the swapped gates carry about
+       17 fF across the 14 mV that the integrator's gain of 36 leaves
+       between xp and xn. The 2 x 20 Mohm output common-mode sense sets that
+       gain.
+     - Not adopted. It is the third recorded attempt at the servo noise
+       row. A chopped integrator needs a gain above about 2000 with a few
+       fF on its inputs, which is a new integrator and not a resize.
    * - servo bench
      - At ff_hot the servo testbench prints a leakage of -158.2 and
        158.2 pA at +50 and -50 mV, against 0.07 to 0.11 pA at the other
