@@ -453,7 +453,11 @@ run (bench and corner) that showed them, all of 2026-12-25.
        against 9.30 uV, offsets within 0.006 uV, THD -80.70 against
        -80.81 dB). The runs hold 11 to 13 % more time points. The cause
        lies in ngspice's retry and in the model's lack of voltage limiting,
-       and is not mended here.
+       and is not mended here. In the ``signoff run`` of b6537d6, with the
+       stepped edges, mismatch sample 4 still stopped at the first CLK edge
+       (2.51 us) and ``noise`` at ss_hot in its 40 ms operating-point
+       transient, so the stepped edge makes the stop rarer but does not
+       remove it.
    * - mismatch
      - Sample 12 stopped with "timestep too small" at INP at the CLK edge at
        372.5 us in every whole run since the chop_in plates went to VCM
