@@ -210,20 +210,22 @@ case with its severity, the fix and the run that covers it.
        preset to SOP - SON = -(Cin/Cdsl) eoff at every corner.
      - The servo testbench's ``settle_us`` (row ``servo_settling_step``),
        ``tone``'s ``drift_mv`` (row ``drift``), and the function, gain and
-       THD rows at +-50 mV. In the ``.ci/run`` of 6e953a5 the step settles
-       in 0.15 to 0.41 us, the gain reads 39.68 to 39.90 dB at every
-       corner, and THD -66.8 to -80.6 dB except -51.9 dB at ff_hot.
+       THD rows at +-50 mV. In the ``signoff run`` of b6537d6 the step
+       settles in 0.265 to 0.385 us, the gain reads 39.70 to 39.92 dB at
+       every corner, THD -63.1 to -82.8 dB, and the drift stays within
+       1.92 mV.
    * - R13
      - chop_srv switches about 40 ns before chop_in, through a faster
        path. GP - GN reaches -112 mV for about 40 ns at each edge and the
        first-stage output jumps by 180 mV.
      - serious
-     - chop_srv switches on chop_in's edges through the same gate delay,
-       and the Cdsl path's time constant matches the Cin path's at the
-       5 kohm electrode.
+     - chop_srv switches on copies of chop_in's phase gates, within
+       0.09 ns of its edges, and the Cdsl path's time constant matches the
+       Cin path's at the 5 kohm electrode.
      - ``tone`` prints ``gpgn_peak_mv`` and ``gpgn_area_mvns`` after the
-       edges: 175 mV and 2697 mV ns in the first cut at tt, 33 to 38 mV and
-       408 to 847 mV ns over the corners in the ``.ci/run`` of 6e953a5.
+       edges: 175 mV and 2697 mV ns in the first cut at tt, 32 to 38 mV and
+       387 to 948 mV ns over the corners in the ``signoff run`` of
+       b6537d6.
    * - R14
      - A class-AB output inside the Miller integrator still drops by about
        0.13 V at each edge, Cint copies it onto the integrating nodes, and
@@ -286,9 +288,13 @@ case with its severity, the fix and the run that covers it.
        divider that holds half the amplifier's devices, and a fault that
        reruns two tone runs.
      - serious
-     - The divider in few devices, gain and power judged on the +-50 mV
-       tone runs, and each fault aimed at its shortest testbench.
-     - The CI times in the README.
+     - The divider in few devices (an 8:1 mirror and a three-section MOS
+       ladder, 80 MOS in the whole servo), gain and power judged on the
+       +-50 mV tone runs, and each fault aimed at its shortest testbench.
+     - The CI times in the README. A ``signoff run`` of b6537d6 took 32.5
+       minutes and 231 CPU-minutes, still over the aim, because the
+       stepped CLK edges and the 40 ms noise operating point took back
+       what the smaller servo saved.
    * - R21
      - The first stage's gain is about 36 dB at tt, ss_cold and ss_hot and
        23 dB at ff_hot, so stage 2's offset sets the offset spread

@@ -13,7 +13,7 @@ project sweeps in ngspice at each corner. They are hand-written, except
 ## 1 Block diagram
 
 ```
-        CLK --> clockgen --> CH/CHB (choppers), PS/PX (chop_in, chop_srv), P1/P2 (cmfb), SRV (servo)
+        CLK --> clockgen --> CH/CHB (choppers), PS/PX (chop_in), SPS/SPX (chop_srv), P1/P2 (cmfb), SRV (servo)
                                      +------------ Cfb <-- chop_fb <--------------------+
  INP -5k-+                           |                                                  |
          chop_in --> Cin --> GP/GN --> ota_pair + cascodes --> chop_dm --> stage2+Cc --> OUTP/OUTN
@@ -29,51 +29,54 @@ its gain holds at least 49 dB at every corner. The summing nodes are biased
 through PMOS pseudo-resistors of 0.11 to 0.47 Gohm, whose gate drive comes
 from a replica. While HOLD is high, chop_in shorts the Cin plates and holds
 them at VCM, so the release of hold steps no common mode onto the summing
-nodes. The servo's integrator drives SOP and SON through one class-AB
-unity-gain buffer a side, and chop_srv switches on chop_in's phases through
-a path whose time constant matches the Cin path's.
+nodes. The servo divides the currents of a degenerated nA pair by 2048 in
+an 8:1 mirror and a three-section MOS ladder, integrates them on 40 pF a
+side, and drives SOP and SON through one class-AB unity-gain buffer a side,
+80 MOS in all. chop_srv switches on copies of chop_in's phase gates, within
+0.09 ns of chop_in's edges, through a path whose time constant matches the
+Cin path's. While the servo is held off, chop_srv opens and ties the Cdsl
+plates to VCM, so the buffers' offsets do not reach the summing nodes.
 
 ## 2 Results
 
 The table below gives each row of the specification and of the project.
-The figures come from one `signoff run signoff/ccia.toml` of commit 5771636
-on 2026-12-25, except where a row names a `signoff sim` of a later commit.
-The later commits take back the servo's held-off cut of 5771636 and keep
-ngspice's truncation tolerance in `mismatch`. chop_in, cap_array and
-ota_pair are simulated from their C-only extraction, and every other cell
-from its schematic with estimated wire loads. No figure comes from the
-real-number model, which is not built yet.
+The figures come from one `signoff run signoff/ccia.toml` of commit b6537d6
+on 2026-12-26. chop_in, cap_array and ota_pair are simulated from their
+C-only extraction, and every other cell from its schematic with estimated
+wire loads. No figure comes from the real-number model, which is not built
+yet.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| Gain at +-50 mV, typical (function_typical) | 39 to 41 dB | 39.90 dB at -50 mV (`signoff sim` of tone, servo of 051ce92), 39.90 dB at +50 mV | met |
-| Gain at +-50 mV, every corner (function_corners) | 39 to 41 dB | 39.68 dB (ff_hot) to 39.90 dB (tt) | met |
-| Gain (gain) | 39.5 to 40.5 dB | 39.68 dB (ff_hot) to 39.90 dB (tt) | met |
-| THD at +-50 mV | at most -60 dB | -75.7 and -81.3 dB at tt, -66.4 at ss_cold, -68.9 at ss_hot, -51.9 at ff_hot | open at ff_hot |
-| Power at +-50 mV, tt | at most 30 uW | 13.67 uW | met |
-| Noise, 1 Hz to 1 kHz (chopped estimate) | at most 2 uVrms | 1.83 at ss_cold, 1.85 at ss_hot, 1.28 at ff_hot (`signoff sim` of 3049164 and 051ce92); no figure at tt | open at tt |
+| Gain at +-50 mV, typical (function_typical) | 39 to 41 dB | 39.90 dB at -50 and +50 mV | met |
+| Gain at +-50 mV, every corner (function_corners) | 39 to 41 dB | 39.70 dB (ss_cold) to 39.92 dB (ff_hot) | met |
+| Gain (gain) | 39.5 to 40.5 dB | 39.70 dB (ss_cold) to 39.92 dB (ff_hot) | met |
+| THD at +-50 mV | at most -60 dB | -74.0 and -82.8 dB at tt, -66.4 and -68.8 at ss_cold, -67.9 and -68.9 at ss_hot, -63.1 and -63.8 at ff_hot | met |
+| Power at +-50 mV, tt | at most 30 uW | 13.11 uW | met |
+| Noise, 1 Hz to 1 kHz (chopped estimate) | at most 2 uVrms | 1.49 at tt, 1.83 at ss_cold, 1.28 at ff_hot; no figure at ss_hot | open at ss_hot |
 | Phase margin | at least 55 deg | 89.8 to 90.2 deg | met |
-| CM phase margin | at least 45 deg | 80.9 deg at ff_hot (`.ci/run` of 6e953a5); no figure at tt and at the ss corners | open |
+| CM phase margin | at least 45 deg | no figure at any corner (operating-point guard) | open |
 | Start-up current | at least 10 nA | 206.8 nA at ss_cold to 628.6 nA at ff_hot | met |
 | Start-up time | at most 200 us | 40.8 us at ss_cold (1 us ramp) | met |
-| Offset, abs(mean) + 3 sigma, 24 samples | at most 50 uV | samples -1229 to 1345 uV (15 samples, `signoff sim` of 051ce92) | open |
-| Ripple, abs(mean) + 3 sigma, 24 samples | at most 50 mVpp | 0.5 to 23.0 mVpp in those samples; 31.58 mVpp at 3 sigma in the `.ci/run` of 6e953a5 | met |
+| Offset, abs(mean) + 3 sigma, 24 samples | at most 50 uV | 3.08 uV over the 23 samples that ran; sample 4 stopped | open |
+| Ripple, abs(mean) + 3 sigma, 24 samples | at most 50 mVpp | 21.6 mVpp over the same 23 samples | open |
 | First-stage gain (project) | at least 46 dB | 49.2 dB at ff_hot to 59.7 dB at tt | met |
-| Output drift over the tone window (project) | +-5 mV | -1.1 to 2.5 mV, but 15.5 mV at ff_hot and +50 mV | open at ff_hot |
-| Servo step settling (project) | at most 0.5 us | 0.15 us (ff_hot) to 0.41 us (ss_cold); no figure at ss_cold and -50 mV | open at ss_cold |
+| Output drift over the tone window (project) | +-5 mV | -1.86 to 1.92 mV | met |
+| Servo step settling (project) | at most 0.5 us | 0.265 us (tt) to 0.385 us (ss_cold) | met |
 | Servo baseband noise (project) | at most 0.3 uVrms | 10.1 to 11.7 uVrms | open |
-| Second-stage baseband noise (project) | at most 0.3 uVrms | 0.062 at ss_cold, 0.049 at ss_hot, 0.151 at ff_hot; no figure at tt | open at tt |
-| Reset release (project) | at most 100 uV | 21.9 uV at tt and +50 mV, 25.6 and 168.4 uV at ss_hot (`signoff sim` of 1a35783) | open at ss_hot |
-| Servo polarity (project) | at least 0 1/s | 0.59 (ss_cold) to 2.42 1/s (ff_hot) | met |
+| Second-stage baseband noise (project) | at most 0.3 uVrms | 0.036 at tt, 0.062 at ss_cold, 0.151 at ff_hot; no figure at ss_hot | open at ss_hot |
+| Reset release (project) | at most 100 uV | 10.4 uV (tt, +50 mV) to 81.0 uV (ff_hot, -50 mV) | met |
+| Servo polarity (project) | at least 0 1/s | 1.03 (ss_cold) to 2.69 1/s (ff_hot) | met |
 | Own LU.b and wide-metal rules | 0 | 0 violations | met |
 
 Every open row, with its reason, is listed in `signoff/pending`, which every
-CI run prints. The residue of GP - GN after each chopping edge is 35 to 38
-mV at its peak and 400 to 850 mV ns in area, against 175 mV and 2697 mV ns
-in the first cut. The drawn cells pass DRC and LVS and their own rows are
-met at every corner: chop_in's on-resistance is at most 3.24 kohm,
-cap_array's Cin/Cfb is 40.17 dB on the extraction, and ota_pair's gm1 is
-at least 39.8 uS.
+CI run prints. The residue of GP - GN after each chopping edge is 32 to 38
+mV at its peak and 387 to 948 mV ns in area, against 175 mV and 2697 mV ns
+in the first cut. The servo's Gm is 5.0 pS at ss_cold to 10.2 pS at
+ff_hot, which puts the high-pass corner at 0.20 to 0.41 Hz. The drawn cells
+pass DRC and LVS and their own rows are met at every corner: chop_in's
+on-resistance is at most 3.24 kohm, cap_array's Cin/Cfb is 40.17 dB on the
+extraction, and ota_pair's gm1 is at least 39.8 uS.
 
 ## 3 Use
 
