@@ -116,8 +116,8 @@ xpxb  VDD VSS CHB   HOLDB PXB   clockgen_nand2 wn=1u   wp=1u
 * The gates are chop_in's at a quarter of the width, with SRVB in place
 * of HOLD (SRV is only high once HOLD is low), so chop_srv switches
 * within 0.1 ns of chop_in at every corner. The inputs are in the reverse
-* order of chop_in's gates, because in the same order the release testbench
-* stopped with "timestep too small" at CLK edges at ss_hot.
+* order of chop_in's gates. In the same order, release at ss_hot met the
+* solver's NaN restart at CLK edges, which any change of the netlist moves.
 xsps  VDD VSS SRVB  CHB   SPS   clockgen_nor2  wn=0.15u wp=0.5u
 xspsb VDD VSS SRV   CH    SPSB  clockgen_nand2 wn=0.25u wp=0.25u
 xspx  VDD VSS SRVB  CH    SPX   clockgen_nor2  wn=0.15u wp=0.5u
