@@ -92,14 +92,14 @@ The make targets are given in the following table.
 | `make gmid` | Writes the gm/ID tables to `build/gmid/`. |
 | `make netlists` | Types out `analog/cap_array.sp` from its script in `scripts/`. |
 
-The run of `.ci/run` on a clean clone of commit 6e953a5 on 2026-12-25 took
-49.7 minutes and 312 CPU-minutes (user plus sys) on 8 cores. The benches
-have since taken shorter time steps and a shorter servo edge run, and the
-feedback-clock fault is caught by the servo polarity row. A `signoff run
-signoff/ccia.toml` of commit 5771636 took 27.8 minutes and 182 CPU-minutes,
-its three planted faults 4.5 minutes of it. The run of `.ci/run` on a
-clean clone of commit cc26575 took 32.6 minutes and 224 CPU-minutes, still
-over the 30 minutes and 200 CPU-minutes aimed at.
+The run of `.ci/run` on a clean clone of commit cdeb204 on 2026-12-26,
+with an empty HOME, took 29.7 minutes and 207 CPU-minutes (user plus sys)
+on 8 cores, against the 30 minutes and 200 CPU-minutes aimed at. Its
+figures are those of the results table. The hand-written servo cut the
+tone runs by about a third, and the stepped CLK edges and the 40 ms noise
+operating point took most of that back. Earlier clean-clone runs took 49.7
+minutes and 312 CPU-minutes (6e953a5) and 32.6 minutes and 224
+CPU-minutes (cc26575).
 
 ## 4 Tools
 
