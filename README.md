@@ -94,7 +94,9 @@ The make targets are given in the following table.
 
 The run of `.ci/run` on a clean clone of commit cdeb204 on 2026-12-26,
 with an empty HOME, took 29.7 minutes and 207 CPU-minutes (user plus sys)
-on 8 cores, against the 30 minutes and 200 CPU-minutes aimed at. Its
+on 8 cores, against the 30 minutes and 200 CPU-minutes aimed at, and the
+same run of 2b8b416, whose later changes are text alone, took 32.8 minutes
+and 228 CPU-minutes on the same machine. Its
 figures are those of the results table. The hand-written servo cut the
 tone runs by about a third, and the stepped CLK edges and the 40 ms noise
 operating point took most of that back. Earlier clean-clone runs took 49.7
