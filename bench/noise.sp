@@ -22,11 +22,9 @@ vlo   LO  0 0
 * ------------------------------------------------------------------------------
 * Electrodes
 * ------------------------------------------------------------------------------
-* The electrodes are the source's noise, so they are noiseless for the
-* amplifier's own figure and noisy for the second run.
 vep  EP 0 dc {vcm} ac 1
-rep  EP INP 5k noisy=0
-ren  VCM INN 5k noisy=0
+rep  EP INP 5k
+ren  VCM INN 5k
 
 * ------------------------------------------------------------------------------
 * Amplifier
@@ -37,11 +35,11 @@ xcaps     CIP CIN FBP FBN DSP DSN GP GN 0 cap_array
 xpseudo   VDD 0 GP GN VG OUTP OUTN LO HI pseudo_res
 xchop_fb  VDD 0 OUTN OUTP FBP FBN HI LO chopper
 
-* OTA from its cells, with a source in series with stage 2's input
+* OTA from its cells, with a probe in series with stage 2's input
 xpair     VDD 0 GP GN SP SN X1P X1N DNP DNN               ota_pair
 xstage1   VDD 0 NB PB GP GN SP SN DNP DNN X1P X1N X1P X1N ota_stage1
 xchop_dm  VDD 0 X1P X1N X2C X2N HI LO                     chopper
-vx2       X2C X2P 0 ac 0
+rx2       X2C X2P 1
 xstage2   VDD 0 NB PB X2P X2N OUTP OUTN CMC               ota_stage2
 xcmfb     VDD 0 NB PB OUTP OUTN VCM CMC HI LO LO HI       cmfb
 xservo    VDD 0 NB PB OUTP OUTN VCM HI LO SOP SON servo
@@ -68,61 +66,32 @@ rdsl_n DSN GN 100g noisy=0
 * ------------------------------------------------------------------------------
 * Analyses
 * ------------------------------------------------------------------------------
-* The operating point comes from a 40 ms transient. Taken from ngspice's
-* default 10 us fallback, the servo's pA sinks still carry about 20 nA, and
-* their noise swamps the rest. After 20 ms the servo had not yet walked the
-* output back inside the 20 mV guard at tt. Each analysis repeats the
-* transient. The first two runs give the white floor near
-* the chopping frequency. The third and fourth print every device's noise
-* from 1 Hz to 31.6 Hz and from 31.6 Hz to 1 kHz for the servo figure, which
-* splits the noise of the servo's chopped devices into its white and 1/f
-* parts from the two bands. The fifth refers the same noise to vx2, in
-* series with stage 2's input, because stage 2's baseband noise sees the
-* loop at the chopping frequency and not the static loop, whose summing-node
-* corner bends it below about 130 Hz. The sixth gives each device's share of
-* the floor, because the servo's part of it is taken out: chop_srv and
-* chop_dm move the servo's noise near the chopping frequency to the chopping
-* frequency at the output, and its baseband noise is a figure of its own.
+* The operating point comes from a 40 ms transient, because Newton fails on
+* the static amplifier even without the servo. Taken from ngspice's default
+* 10 us fallback, the servo's pA sinks still carry about 20 nA, and their
+* noise swamps the rest, and after 20 ms the servo had not yet walked the
+* output back inside the 20 mV guard at tt. A 10 us step stopped with
+* "timestep too small" within the first millisecond at ss_hot, so the step
+* is 5 us.
+*
+* ngspice repeats the transient before every analysis, so every figure comes
+* from one noise run that writes each device's density at every point. The
+* electrodes are noisy in it and are taken out by name for the amplifier's
+* own figure. rx2, 1 ohm in series with stage 2's input, is a probe: its
+* density traces the transfer from stage 2's input to the output, because
+* stage 2's baseband noise sees the loop at the chopping frequency and not
+* the static loop, whose summing-node corner bends it below about 130 Hz.
 
 .control
-set wr_singlescale
-set wr_vecnames
-optran 0 0 0 10u 40m 0
+set filetype=ascii
+optran 0 0 0 5u 40m 0
 op
 let common = (v(outp) + v(outn))/2 - v(vcm)
 let difference = v(outp) - v(outn)
 if abs(common) < 0.02 and abs(difference) < 0.02
-  noise v(outp,outn) vep dec 20 1 300k
+  noise v(outp,outn) vep dec 20 1 300k 1
   setplot noise1
-  wrdata noise.txt inoise_spectrum
-
-  alter rep noisy = 1
-  alter ren noisy = 1
-  noise v(outp,outn) vep dec 20 1 300k
-  setplot noise3
-  wrdata noise_source.txt inoise_spectrum
-
-  alter rep noisy = 0
-  alter ren noisy = 0
-  noise v(outp,outn) vep dec 20 1 31.6228 1
-  setplot noise6
-  print all > noise_low_devices.txt
-
-  noise v(outp,outn) vep dec 20 31.6228 1k 1
-  setplot noise7
-  wrdata noise_band.txt onoise_spectrum inoise_spectrum
-  setplot noise8
-  print all > noise_devices.txt
-
-  noise v(outp,outn) vx2 dec 20 1 1k 1
-  setplot noise9
-  wrdata noise_stage2.txt onoise_spectrum inoise_spectrum
-  setplot noise10
-  print all > noise_stage2_devices.txt
-
-  noise v(outp,outn) vep lin 3 99k 101k 1
-  setplot noise12
-  print all > noise_chop_devices.txt
+  write noise.raw
 else
   echo "info: operating point out of range, common $&common V, difference $&difference V"
 end

@@ -83,8 +83,8 @@ specification was eased for any of them.
      - The noise budget left out the input switches and the electrodes.
      - minor
      - chop_in Ron of at most 5 kohm is budgeted, and the electrodes are
-       noiseless for the row and noisy for a second figure.
-     - ``noise`` prints ``vn_uvrms`` and ``vn_total_uvrms``.
+       left out of the row and kept in a second figure.
+     - ``noise`` prints ``vn_uvrms`` and ``vn_source_uvrms``.
    * - R9
      - With CLK stopped at power-up, a reset synchronised to CLK never
        reaches the servo enable.

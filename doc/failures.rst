@@ -644,3 +644,26 @@ run (bench and corner) that showed them, all of 2026-12-25.
        cut, release passed its 6-minute time-out.
      - Taken back. The Cdsl plates are held at VCM instead while the
        servo is held off (chop_srv row above).
+   * - noise
+     - At ss_hot the 40 ms operating-point transient stopped with "timestep
+       too small" within its first millisecond, so no noise row had a
+       figure there. It is not the CLK-edge stop, because the testbench has
+       no clock. In scratch copies of the run at ss_hot, direct Newton
+       failed with the servo in place, with the servo replaced by fixed
+       sources, and with 3000 iterations, so the static core alone keeps
+       Newton from converging. A 10 us step stopped at 1, 5, 20 and 40 ms
+       of stop time, with a supply ramp of 1 or 100 us, and with a gmin of
+       1 fS. A 5 us or 2 us step ran to its end, and read +2.1 and
+       -16.9 mV of differential output at 40 ms, so the end state follows
+       the integration history as much as the servo. Each of the six
+       analyses also repeated the transient, about 6.5 CPU-minutes at tt.
+     - The transient takes a 5 us step. One noise run writes every
+       device's density at every point, from which the floor, the servo's
+       share, the two baseband figures and the in-band total are taken.
+       The electrodes are noisy in it and left out by name for the
+       amplifier's own figure, and a 1 ohm probe in series with stage 2's
+       input traces that input's transfer in place of a second run with a
+       source there. ``noise`` prints at every corner in 0.7 to
+       2.5 CPU-minutes (``signoff sim`` of ``noise`` at each corner):
+       1.486, 1.826, 1.845 and 1.280 uVrms at tt, ss_cold, ss_hot and
+       ff_hot, against 1.486, 1.826, none and 1.281 before.

@@ -206,7 +206,7 @@ def test_short_waveform_fails_the_window():
         window(time, [time], 1e-3, 3e-3)
 
 
-def test_noise_command_fails_without_the_source_run(tmp_path):
+def test_noise_command_fails_on_a_spectrum_without_its_devices(tmp_path):
     from measure import noise
     frequency = np.logspace(0, 5.5, 111)
     rows = "\n".join(f" {f:.6e} 2.4e-08" for f in frequency)
