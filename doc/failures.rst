@@ -664,6 +664,6 @@ run (bench and corner) that showed them, all of 2026-12-25.
        amplifier's own figure, and a 1 ohm probe in series with stage 2's
        input traces that input's transfer in place of a second run with a
        source there. ``noise`` prints at every corner in 0.7 to
-       2.5 CPU-minutes (``signoff sim`` of ``noise`` at each corner):
+       2.5 CPU-minutes (``signoff sim`` of ``noise`` at each corner on 0a3ed56):
        1.486, 1.826, 1.845 and 1.280 uVrms at tt, ss_cold, ss_hot and
        ff_hot, against 1.486, 1.826, none and 1.281 before.
