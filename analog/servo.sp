@@ -147,15 +147,19 @@ xcm_s  VSS  cms  scm scm sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u 
 xcm_r  vcmc vref scm scm sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcmd   vcmc vcmc VSS VSS sg13_lv_nmos w=1u l=4u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* integrating capacitors, 4 x 10 pF per side, top plate on the OTA input
-xcintp_0 xp iop cap_cmim w=81.5u l=81.5u
-xcintp_1 xp iop cap_cmim w=81.5u l=81.5u
-xcintp_2 xp iop cap_cmim w=81.5u l=81.5u
-xcintp_3 xp iop cap_cmim w=81.5u l=81.5u
-xcintn_0 xn ion cap_cmim w=81.5u l=81.5u
-xcintn_1 xn ion cap_cmim w=81.5u l=81.5u
-xcintn_2 xn ion cap_cmim w=81.5u l=81.5u
-xcintn_3 xn ion cap_cmim w=81.5u l=81.5u
+* integrating capacitors, 5 x 8 pF per side, top plate on the OTA input
+* 72.9 um units stay inside MIM.g's 5625 um2 and give the 39.9 pF of the
+* four 81.5 um units they replace
+xcintp_0 xp iop cap_cmim w=72.9u l=72.9u
+xcintp_1 xp iop cap_cmim w=72.9u l=72.9u
+xcintp_2 xp iop cap_cmim w=72.9u l=72.9u
+xcintp_3 xp iop cap_cmim w=72.9u l=72.9u
+xcintp_4 xp iop cap_cmim w=72.9u l=72.9u
+xcintn_0 xn ion cap_cmim w=72.9u l=72.9u
+xcintn_1 xn ion cap_cmim w=72.9u l=72.9u
+xcintn_2 xn ion cap_cmim w=72.9u l=72.9u
+xcintn_3 xn ion cap_cmim w=72.9u l=72.9u
+xcintn_4 xn ion cap_cmim w=72.9u l=72.9u
 
 * ---- reset ----
 

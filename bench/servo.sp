@@ -19,12 +19,8 @@ vvcm  VCM  0 {vcm}
 vrst  RST_N 0 {vdd}
 vson  SERVO_ON 0 {vdd}
 
-ibn   VDD NB 250n
-xnb   NB NB 0 0 sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-ibp   PB 0 250n
-xpb   PB PB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcn   NB 0 cap_cmim w=18u l=18u
-xcp   VDD PB cap_cmim w=18u l=18u
+* the chip's own bias, so that settling, Gm and full scale follow the corner
+xbias VDD 0 NB PB VG bias
 
 * clock generator on a 100 kHz CLK through 1 kohm
 vclk  CLKS 0 pulse(0 {vdd} 2.5u 5n 5n 4.995u 10u)
