@@ -14,10 +14,11 @@ import gdstk
 # ota_pair sizes
 # ------------------------------------------------------------------------------
 # Total width and length of each device of a pair, in um, and the fingers
-# drawn for it. The fingers must be even for the ABBA order.
+# drawn for it. The fingers come in drain-sharing twos in ABBA order, so
+# they must be a multiple of 4.
 OTA_PAIR = {
-    "pmos": {"w": 50.0, "l": 2.0,  "fingers": 10},
-    "nmos": {"w": 10.0, "l": 10.0, "fingers": 2},
+    "pmos": {"w": 50.0, "l": 2.0,  "fingers": 8},
+    "nmos": {"w": 10.0, "l": 10.0, "fingers": 4},
 }
 
 # ------------------------------------------------------------------------------
@@ -205,60 +206,55 @@ def chop_in():
 # ==============================================================================
 
 def pair_row(cell, kind, size, y, sources, drains):
-    """One ABBA row of a pair with a dummy at each end. Returns its extent in x."""
+    """One ABBA row on a single diffusion, ended by a dummy gate at each side."""
     fingers = size["fingers"]
     finger_w = size["w"] / fingers
-    width = f"{finger_w * 2 * fingers:g}u"
-    length = f"{size['l']:g}u"
-    main = pcell(kind, w=width, l=length, ng=str(2 * fingers))
-    dummy = pcell(kind, w=f"{finger_w:g}u", l=length, ng="1")
-    dummy_width = shapes(dummy, LAYER["activ"])[0][2]
-    main_width = shapes(main, LAYER["activ"])[0][2]
-    gap = 0.6
-    x_main = dummy_width + gap
+    count = 2 * fingers + 2
+    row = pcell(kind, w=f"{finger_w * count:g}u", l=f"{size['l']:g}u", ng=str(count))
+    right = shapes(row, LAYER["activ"])[-1][2]
+    top = y + finger_w
 
-    # finger order ABBA: A is the device on GP and drains to drains[0],
-    # B the one on GN and drains to drains[1]
-    order = "".join("ABBA" for _ in range(fingers // 2))
-    strips, polys = place(cell, main, x_main, y)
+    # finger order: A on GP drains to drains[0], B on GN to drains[1], D a dummy;
+    # the odd strips and both row ends are sources
+    order = "D" + "AABBBBAA" * (fingers // 4) + "D"
+    strips, polys = place(cell, row, 0.0, y)
     strip_nets = []
     for index in range(len(strips)):
-        before = order[index - 1] if index > 0 else None
-        after = order[index] if index < len(order) else None
-        if before and after and before != after:
+        pair = set(order[max(index - 1, 0):index + 1])
+        if index % 2 or "D" in pair:
             strip_nets.append(sources)
         else:
-            strip_nets.append(drains[0] if (before or after) == "A" else drains[1])
+            assert len(pair) == 1, "a drain strip between two devices"
+            strip_nets.append(drains[0] if pair == {"A"} else drains[1])
 
     # drain and source buses over the fingers
-    top = y + finger_w
-    bus_y = {drains[0]: y + 0.8, sources: y + finger_w / 2, drains[1]: top - 0.8}
+    inset = min(0.8, finger_w / 2 - 0.7)
+    bus_y = {drains[0]: y + inset, sources: y + finger_w / 2, drains[1]: top - inset}
     for net, (x0, _, x1, _) in zip(strip_nets, strips):
         via1(cell, (x0 + x1) / 2, bus_y[net])
 
-    # dummies with every terminal on the source net
-    dummy_strips = []
-    for x in (0.0, x_main + main_width + gap):
-        d_strips, d_polys = place(cell, dummy, x, y)
-        for x0, _, x1, _ in d_strips:
-            via1(cell, (x0 + x1) / 2, bus_y[sources])
-        gx, gy = gate_contact(cell, d_polys[0][0], d_polys[0][2], top, 1)
-        outer = d_strips[0] if x == 0.0 else d_strips[-1]
-        box(cell, "metal1", outer[0], top - 0.2, outer[2], gy + 0.13)
-        box(cell, "metal1", min(gx, outer[0]), gy - 0.13, max(gx, outer[2]), gy + 0.13)
-        dummy_strips += d_strips
-    right = x_main + main_width + gap + dummy_width
-    main_end = x_main + main_width
-    if kind == "pmos":
-        box(cell, "psd", -0.18, y - 0.3, right + 0.18, top + 0.3)
-
     # gates to GP (bus 0) and GN (bus 1) above the row
     gate_bus = {"A": top + 1.3, "B": top + 2.3}
+    dummy_x = []
     for letter, (x0, _, x1, _) in zip(order, polys):
+        if letter == "D":
+            dummy_x.append((x0 + x1) / 2)
+            continue
         gx, gy = gate_contact(cell, x0, x1, top, 1)
         box(cell, "metal1", gx - 0.13, gy, gx + 0.13, gate_bus[letter] + 0.2)
         via1(cell, gx, gate_bus[letter])
-    return right, main_end, bus_y, gate_bus
+
+    # dummy gates to the source net below the row
+    strap = y - 1.0
+    for x in dummy_x:
+        gx, gy = gate_contact(cell, x - 0.5, x + 0.5, y, -1)
+        box(cell, "metal1", gx - 0.13, strap - 0.2, gx + 0.13, gy)
+        via1(cell, gx, strap)
+    box(cell, "metal2", dummy_x[0] - 0.25, strap - 0.25, right + 1.45, strap + 0.25)
+    box(cell, "metal2", right + 0.95, strap - 0.25, right + 1.45, bus_y[sources])
+    if kind == "pmos":
+        box(cell, "psd", -0.18, y - 0.3, right + 0.18, top + 0.3)
+    return right, bus_y, min(0.3, inset - 0.33), gate_bus
 
 
 def ota_pair():
@@ -268,22 +264,22 @@ def ota_pair():
     drain_x = left + 0.5
 
     # NMOS row on its substrate ties, drains out to the cascodes
-    n_right, n_end, n_bus, n_gates = pair_row(cell, "nmos", OTA_PAIR["nmos"], 0.0, "SN", ("DNN", "DNP"))
+    n_right, n_bus, n_half, n_gates = pair_row(cell, "nmos", OTA_PAIR["nmos"], 0.0, "SN", ("DNN", "DNP"))
     n_top = OTA_PAIR["nmos"]["w"] / OTA_PAIR["nmos"]["fingers"]
 
     # PMOS row in a well on SP
     p_bottom = n_top + 6.0
-    p_right, p_end, p_bus, p_gates = pair_row(cell, "pmos", OTA_PAIR["pmos"], p_bottom, "SP", ("X1N", "X1P"))
+    p_right, p_bus, p_half, p_gates = pair_row(cell, "pmos", OTA_PAIR["pmos"], p_bottom, "SP", ("X1N", "X1P"))
     p_top = p_bottom + OTA_PAIR["pmos"]["w"] / OTA_PAIR["pmos"]["fingers"]
     right = max(n_right, p_right) + 2.0
 
-    for buses, gate_bus, source, row_right, main_end in ((n_bus, n_gates, "SN", n_right, n_end),
-                                                        (p_bus, p_gates, "SP", p_right, p_end)):
+    for buses, half, gate_bus, source, row_right in ((n_bus, n_half, n_gates, "SN", n_right),
+                                                     (p_bus, p_half, p_gates, "SP", p_right)):
         for net, y in buses.items():
             if net == source:
-                box(cell, "metal2", 0.0, y - 0.3, row_right + 1.5, y + 0.3)
+                box(cell, "metal2", 0.0, y - half, row_right + 1.5, y + half)
             else:
-                box(cell, "metal2", drain_x, y - 0.3, main_end, y + 0.3)
+                box(cell, "metal2", drain_x, y - half, row_right, y + half)
                 label(cell, "metal2", net, drain_x + 0.3, y)
         for letter, y in gate_bus.items():
             net = "GP" if letter == "A" else "GN"
@@ -304,11 +300,12 @@ def ota_pair():
     tie(cell, left, -2.2, right, -1.4, well=False)
     label(cell, "metal1", "VSS", left + 0.5, -1.8)
     well_y = p_bottom - 2.0
-    tie(cell, 0.0, well_y - 0.5, right, well_y + 0.5, well=True)
+    well_right = p_right + 2.0
+    tie(cell, 0.0, well_y - 0.5, well_right, well_y + 0.5, well=True)
     link = p_right + 1.2
     box(cell, "metal2", link - 0.25, well_y, link + 0.25, p_bus["SP"])
     via1(cell, link, well_y)
-    box(cell, "nwell", -0.8, well_y - 1.0, right + 0.5, p_gates["B"] + 1.0)
+    box(cell, "nwell", -0.8, well_y - 1.0, well_right + 0.5, p_gates["B"] + 1.0)
 
     # VDD reaches no device here: the well sits on SP, and the pin only carries the supply across
     supply_y = p_gates["B"] + 2.0
@@ -329,32 +326,39 @@ SIDE = {"GP": ("CIP", "DSP", "FBP"), "GN": ("CIN", "DSN", "FBN")}
 SLOT = (0, 2, 1)
 
 
+def mirror(spot):
+    """The site opposite one through the array's centre."""
+    return COLUMNS - 1 - spot[0], ROWS - 1 - spot[1]
+
+
 def cap_floorplan():
-    """Bottom-plate net of every active unit, keyed by (column, row) from the top left."""
-    row_top = ["GP", "GN", "GN", "GP", "GP", "GN", "GN", "GP", "GP", "GN", "GN", "GP"]
-    dsl = {
-        "GP": [(4, 0), (14, 11), (14, 0), (4, 11), (9, 3), (9, 8), (2, 4), (16, 7), (16, 4), (2, 7)],
-        "GN": [(4, 1), (14, 10), (14, 1), (4, 10), (9, 2), (9, 9), (2, 5), (16, 6), (16, 5), (2, 6)],
-    }
-    # Each Cfb unit sits beside its own bottom-plate bus. From the centre, its track ran 90 um
-    # under the summing-node plates and added 0.5 % to Cfb, so the gain fell by 0.05 dB.
-    feedback = {"GP": (17, 4), "GN": (1, 5)}
-    spare = {"GP": (18, 7), "GN": (0, 6)}
-    plan = {}
+    """Bottom-plate net of every active unit, keyed by (column, row) from the top left, and the spare sites."""
+    # Each GN row lies opposite a GP row through the centre, and the GN side is the
+    # GP side turned through the centre, so both Cin centroids fall on the centre.
+    gp_rows = (1, 3, 4, 5, 9, 11)
+    row_top = ["GP" if row in gp_rows else "GN" for row in range(ROWS)]
+    feedback = (9, 5)
+    spare = (18, 5)
+    dsl = [(0, 5), (9, 3), (4, 1), (14, 1), (4, 11), (14, 11), (2, 3), (16, 3), (2, 9), (16, 9)]
+    sites = {"GP": (feedback, spare, dsl),
+             "GN": (mirror(feedback), mirror(spare), [mirror(spot) for spot in dsl])}
+    plan, spares = {}, []
     for row, top in enumerate(row_top):
         cin, cdsl, cfb = SIDE[top]
+        feedback_spot, spare_spot, dsl_spots = sites[top]
         for column in range(COLUMNS):
             spot = (column, row)
-            if spot == spare[top]:
+            if spot == spare_spot:
+                spares.append(spot)
                 continue
-            plan[spot] = cfb if spot == feedback[top] else cdsl if spot in dsl[top] else cin
-    return row_top, plan
+            plan[spot] = cfb if spot == feedback_spot else cdsl if spot in dsl_spots else cin
+    return row_top, plan, spares
 
 
 def cap_array():
     cell = gdstk.Cell("cap_array")
     unit = pcell("cmim", w="7.4u", l="7.4u")
-    row_top, plan = cap_floorplan()
+    row_top, plan, spares = cap_floorplan()
 
     # unit origin is its MIM corner; Metal5 reaches 0.6 um beyond, TopMetal1 lies 0.55 um inside
     def origin(column, row):
@@ -383,6 +387,15 @@ def cap_array():
             box(cell, "topmetal1", x + 6.85, y + 2.7, x + 8.5, y + 4.7)
         if (column - 1, row) not in plan:
             box(cell, "topmetal1", x - 1.1, y + 2.7, x + 0.55, y + 4.7)
+
+    # spare sites at row ends, both plates bridged to the ring dummy beside them
+    for column, row in spares:
+        x, y = add_unit(column, row)
+        side = 1 if column == COLUMNS - 1 else -1
+        near, far = (x + 6.85, x + PITCH_X + 0.55) if side > 0 else (x - PITCH_X + 6.85, x + 0.55)
+        box(cell, "topmetal1", near, y + 2.7, far, y + 4.7)
+        near, far = (x + 7.9, x + PITCH_X - 0.5) if side > 0 else (x - PITCH_X + 7.9, x - 0.5)
+        box(cell, "metal5", near, y + 2.7, far, y + 4.7)
 
     # dummy ring with each top plate tied to its bottom plate beside the array
     ring = [(column, row) for column in range(-1, COLUMNS + 1) for row in (-1, ROWS)]

@@ -20,7 +20,7 @@ GROUPS = [
     ("cdsl_p", "DSP", "GP", 10),
     ("cdsl_n", "DSN", "GN", 10),
 ]
-DUMMIES = 66
+DUMMIES = 68
 
 
 def main():
@@ -36,7 +36,7 @@ def main():
         out += ["", f"* {name}, {units} units"]
         for index in range(units):
             out.append(f"x{name}_{index} {top} {bottom} cap_cmim w={UNIT_W_UM}u l={UNIT_L_UM}u")
-    out += ["", "* dummy ring, both plates on VSS"]
+    out += ["", "* dummy ring and spare sites, both plates on VSS"]
     for index in range(DUMMIES):
         out.append(f"xdummy_{index} VSS VSS cap_cmim w={UNIT_W_UM}u l={UNIT_L_UM}u")
     out += ["", ".ends cap_array"]
