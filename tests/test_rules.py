@@ -44,7 +44,7 @@ def tie(x):
     return [(1, x, 0, x + 1, 1), (14, x - 0.03, -0.03, x + 1.03, 1.03), (6, x + 0.4, 0.4, x + 0.56, 0.56)]
 
 
-@pytest.mark.parametrize("reach, expected", [(19.9, 0), (20.1, 1)])
+@pytest.mark.parametrize("reach, expected", [(19.98, 0), (20.02, 1)])
 def test_lub_distance(tmp_path, reach, expected):
     case = write(tmp_path / "case.gds", tie(0) + [(1, reach - 1, 0, 1 + reach, 1)])
     assert figures(run(case))["lub_violations"] == expected
@@ -57,6 +57,15 @@ def test_lub_ignores_well_and_tie_without_contact(tmp_path):
     assert figures(run(case))["lub_violations"] == 1
 
 
+@pytest.mark.parametrize("well, expected", [(True, 1), (False, 0)])
+def test_lub_well_tap_is_no_tie(tmp_path, well, expected):
+    shapes = tie(0) + [(1, 10, 0, 12, 1)]
+    if well:
+        shapes.append((31, -1, -1, 2, 2))
+    case = write(tmp_path / "case.gds", shapes)
+    assert figures(run(case))["lub_violations"] == expected
+
+
 def test_lub_counts_every_far_area(tmp_path):
     far = [(1, 30 + 5 * index, 0, 32 + 5 * index, 1) for index in range(3)]
     case = write(tmp_path / "case.gds", tie(0) + far)
@@ -67,35 +76,54 @@ def test_lub_counts_every_far_area(tmp_path):
 # Wide-metal spacing
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("layer, width, space, expected", [
-    (8, 0.31, 0.21, 1), (8, 0.31, 0.22, 0), (8, 0.30, 0.21, 0),
-    (10, 0.40, 0.23, 1), (10, 0.40, 0.24, 0), (67, 0.40, 0.23, 1), (67, 0.39, 0.23, 0),
+# layer, wider than, space
+THIN_METALS = [(8, 0.30, 0.22), (10, 0.39, 0.24), (30, 0.39, 0.24), (50, 0.39, 0.24), (67, 0.39, 0.24)]
+
+
+def pair(layer, width, space, run_um, height=20.0, neighbour=0.2):
+    """A line of the given width and, beside it, a neighbour alongside over run_um."""
+    bottom = (height - run_um) / 2
+    return [(layer, 0, 0, width, height),
+            (layer, width + space, bottom, width + space + neighbour, bottom + run_um)]
+
+
+def spacing(tmp_path, shapes):
+    return figures(run(write(tmp_path / "case.gds", shapes)))["spacing_violations"]
+
+
+@pytest.mark.parametrize("layer, wide, space", THIN_METALS)
+@pytest.mark.parametrize("width_step, expected", [(0.01, 1), (0.0, 0)])
+def test_wide_line_width(tmp_path, layer, wide, space, width_step, expected):
+    assert spacing(tmp_path, pair(layer, wide + width_step, space - 0.01, 5.0)) == expected
+
+
+@pytest.mark.parametrize("layer, wide, space", THIN_METALS)
+@pytest.mark.parametrize("space_step, expected", [(-0.01, 1), (0.0, 0)])
+def test_wide_line_space(tmp_path, layer, wide, space, space_step, expected):
+    assert spacing(tmp_path, pair(layer, wide + 0.01, space + space_step, 5.0)) == expected
+
+
+@pytest.mark.parametrize("layer, wide, space", THIN_METALS)
+@pytest.mark.parametrize("run_um, expected", [(1.02, 1), (0.98, 0)])
+def test_wide_line_run(tmp_path, layer, wide, space, run_um, expected):
+    assert spacing(tmp_path, pair(layer, wide + 0.01, space - 0.01, run_um)) == expected
+
+
+@pytest.mark.parametrize("layer", [layer for layer, _, _ in THIN_METALS])
+@pytest.mark.parametrize("width, space, run_um, expected", [
+    (10.02, 0.59, 11.0, 1), (10.0, 0.59, 11.0, 0), (10.02, 0.6, 11.0, 0),
+    (10.02, 0.59, 10.02, 1), (10.02, 0.59, 9.98, 0), (0.5, 0.5, 19.0, 0),
 ])
-def test_wide_line_space(tmp_path, layer, width, space, expected):
-    line = (layer, 0, 0, width, 5)
-    neighbour = (layer, width + space, 0, width + space + 0.2, 5)
-    case = write(tmp_path / "case.gds", [line, neighbour])
-    assert figures(run(case))["spacing_violations"] == expected
+def test_ten_micron_rule(tmp_path, layer, width, space, run_um, expected):
+    assert spacing(tmp_path, pair(layer, width, space, run_um, neighbour=0.3)) == expected
 
 
-@pytest.mark.parametrize("run_um, expected", [(1.1, 1), (0.9, 0)])
-def test_wide_line_run(tmp_path, run_um, expected):
-    case = write(tmp_path / "case.gds", [(30, 0, 0, 0.5, 5), (30, 0.7, 2, 0.9, 2 + run_um)])
-    assert figures(run(case))["spacing_violations"] == expected
-
-
-@pytest.mark.parametrize("space, run_um, expected", [(0.55, 11, 1), (0.6, 11, 0), (0.55, 9, 0)])
-def test_ten_micron_rule(tmp_path, space, run_um, expected):
-    plate = (50, 0, 0, 11, 11)
-    neighbour = (50, 11 + space, 0, 11 + space + 0.3, run_um)
-    case = write(tmp_path / "case.gds", [plate, neighbour])
-    assert figures(run(case))["spacing_violations"] == expected
-
-
-@pytest.mark.parametrize("space, run_um, expected", [(4.9, 60, 1), (5.0, 60, 0), (4.9, 45, 0)])
-def test_topmetal2_rule(tmp_path, space, run_um, expected):
-    case = write(tmp_path / "case.gds", [(134, 0, 0, 6, 60), (134, 6 + space, 0, 8 + space, run_um)])
-    assert figures(run(case))["spacing_violations"] == expected
+@pytest.mark.parametrize("width, space, run_um, expected", [
+    (5.02, 4.99, 60.0, 1), (5.0, 4.99, 60.0, 0), (4.0, 4.0, 60.0, 0), (5.02, 5.0, 60.0, 0),
+    (5.02, 4.99, 50.02, 1), (5.02, 4.99, 49.98, 0),
+])
+def test_topmetal2_rule(tmp_path, width, space, run_um, expected):
+    assert spacing(tmp_path, pair(134, width, space, run_um, height=80.0, neighbour=2.0)) == expected
 
 
 def test_counts_each_neighbour(tmp_path):
