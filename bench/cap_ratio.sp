@@ -1,6 +1,6 @@
 cap_array bench: Cin/Cfb and summing-node capacitance
 * ==============================================================================
-* cap_ratio.sp  Cin/Cfb of both sides and the array's own load on GP
+* cap_ratio.sp  Cin/Cfb of both sides and the array's own load on GP and GN
 * ==============================================================================
 * Every port sits at a DC level through a source, so each source current in
 * the AC runs reads one capacitance at 1 MHz.
@@ -19,7 +19,7 @@ vfbn FBN 0 dc {vcm} ac {drive_fbn}
 vdsp DSP 0 dc {vcm}
 vdsn DSN 0 dc {vcm}
 vgp  GP  0 dc {vgl} ac {drive_gp}
-vgn  GN  0 dc {vgl}
+vgn  GN  0 dc {vgl} ac {drive_gn}
 xdut CIP CIN FBP FBN DSP DSN GP GN 0 cap_array
 
 .param drive_cip = 0
@@ -27,6 +27,7 @@ xdut CIP CIN FBP FBN DSP DSN GP GN 0 cap_array
 .param drive_fbp = 0
 .param drive_fbn = 0
 .param drive_gp  = 0
+.param drive_gn  = 0
 
 .control
 set num_threads=1
@@ -67,7 +68,19 @@ let value = abs(imag(i(vgp)))/w
 set ctotal = "$&value"
 let value = abs(imag(i(vdsp)))/w
 set cdslp = "$&value"
-let cload = $ctotal - $cinp - $cfbp - $cdslp
+let value = $ctotal - $cinp - $cfbp - $cdslp
+set cload = "$&value"
+
+alterparam drive_gp = 0
+alterparam drive_gn = 1
+reset
+ac lin 1 1e6 1e6
+let value = abs(imag(i(vgn)))/w
+set ctotal_n = "$&value"
+let value = abs(imag(i(vdsn)))/w
+set cdsln = "$&value"
+let value = $ctotal_n - $cinn - $cfbn - $cdsln
+set cload_n = "$&value"
 
 let ratio_p = 20*log10($cinp/$cfbp)
 let ratio_n = 20*log10($cinn/$cfbn)
@@ -76,7 +89,10 @@ let cfb_ff = $cfbp*1e15
 let cin_n_pf = $cinn*1e12
 let cfb_n_ff = $cfbn*1e15
 let cdsl_pf = $cdslp*1e12
-let cp_array_ff = cload*1e15
+let cp_array_ff = $cload*1e15
+let cp_array_n_ff = $cload_n*1e15
+let cp_diff_ff = cp_array_ff - cp_array_n_ff
+let cin_match_pct = ($cinp - $cinn)/($cinp + $cinn)*200
 echo "ratio_db = $&ratio_p"
 echo "ratio_db = $&ratio_n"
 echo "cin_pf = $&cin_pf"
@@ -85,5 +101,8 @@ echo "cin_n_pf = $&cin_n_pf"
 echo "cfb_n_ff = $&cfb_n_ff"
 echo "cdsl_pf = $&cdsl_pf"
 echo "cp_array_ff = $&cp_array_ff"
+echo "cp_array_ff = $&cp_array_n_ff"
+echo "cp_diff_ff = $&cp_diff_ff"
+echo "cin_match_pct = $&cin_match_pct"
 .endc
 .end

@@ -6,8 +6,8 @@ ota_pair bench: transconductance of one side of the current-reuse pair
 * that the stage's CMFB sets at typical, and DNP and DNN at the cascode
 * sources' typical level, VCN less one cascode Vgs. A differential AC drive
 * keeps SP and SN at AC ground, so the currents into X1N and DNN read gm1 of
-* one side, and the current into GP at 100 kHz reads the pair's load on the
-* summing node.
+* one side, and the currents into GP and GN at 100 kHz read the pair's load
+* on each summing node and their difference.
 
 .param vgl   = 0.45
 .param vx1   = 0.51
@@ -49,6 +49,10 @@ echo "gm1_us = $&gm"
 echo "gm1_us = $&gmp"
 ac lin 1 1e5 1e5
 let cgate = abs(imag(i(vgp)))/(2*pi*1e5*0.5)*1e15
+let cgate_n = abs(imag(i(vgn)))/(2*pi*1e5*0.5)*1e15
+let cgate_diff = cgate - cgate_n
 echo "cgate_ff = $&cgate"
+echo "cgate_ff = $&cgate_n"
+echo "cgate_diff_ff = $&cgate_diff"
 .endc
 .end
