@@ -268,7 +268,7 @@ def ota_pair():
     n_top = OTA_PAIR["nmos"]["w"] / OTA_PAIR["nmos"]["fingers"]
 
     # PMOS row in a well on SP
-    p_bottom = n_top + 6.0
+    p_bottom = n_top + 7.0
     p_right, p_bus, p_half, p_gates = pair_row(cell, "pmos", OTA_PAIR["pmos"], p_bottom, "SP", ("X1N", "X1P"))
     p_top = p_bottom + OTA_PAIR["pmos"]["w"] / OTA_PAIR["pmos"]["fingers"]
     right = max(n_right, p_right) + 2.0
@@ -305,10 +305,10 @@ def ota_pair():
     link = p_right + 1.2
     box(cell, "metal2", link - 0.25, well_y, link + 0.25, p_bus["SP"])
     via1(cell, link, well_y)
-    box(cell, "nwell", -0.8, well_y - 1.0, well_right + 0.5, p_gates["B"] + 1.0)
+    box(cell, "nwell", -0.8, well_y - 1.0, well_right + 0.5, max(p_gates.values()) + 1.0)
 
     # VDD reaches no device here: the well sits on SP, and the pin only carries the supply across
-    supply_y = p_gates["B"] + 2.0
+    supply_y = max(p_gates.values()) + 3.0
     box(cell, "metal2", left, supply_y - 0.25, right, supply_y + 0.25)
     label(cell, "metal2", "VDD", left + 0.5, supply_y)
     return cell
