@@ -644,3 +644,53 @@ run (bench and corner) that showed them, all of 2026-12-25.
        cut, release passed its 6-minute time-out.
      - Taken back. The Cdsl plates are held at VCM instead while the
        servo is held off (chop_srv row above).
+   * - ota_pair layout
+     - Each row was first drawn as one diffusion in ABBA order, whose ends
+       are A drains, with a dummy gate on the source net at each end and
+       the dummy's outer side on the A drain. LVS found three devices of
+       each kind against two, because only a dummy with every terminal on
+       one net is dropped, and a dummy gate on the A drain would have put
+       its whole gate capacitance on X1N and DNN alone.
+     - The fingers come in drain-sharing twos (AABBBBAA), so both ends of
+       a row are sources and each dummy has all its terminals on SP or SN.
+       The PMOS devices are 8 fingers of 6.25 um and the NMOS devices 4 of
+       2.5 um, common-centroid in both rows.
+   * - ota_pair layout
+     - The extracted load on GP was 0.79 fF below that on GN at every
+       corner (``signoff sim`` of ``ota_pair_gm``, 2026-12-26), because the
+       GN gate buses lay beside the VDD strip and the PMOS well tie. With
+       the PMOS row's buses in the other order it was 1.00 fF above.
+     - The VDD strip and the PMOS row are 1 um further from the GN buses,
+       which gives -0.19 fF.
+   * - cap_array layout
+     - With Cfb beside the array's centre, Cin/Cfb extracts at 40.150 dB
+       on GP and 40.125 dB on GN at tt, against 40.173 dB with Cfb beside
+       its bus. The Cfb tracks run about 90 um to their buses, and the FBN
+       track lies between two GN rows, so FBN couples 1.18 fF to GN against
+       0.91 fF from FBP to GP.
+     - Kept, within the 0.10 dB of the ratio row. Mirroring the GN rows'
+       tracks above their row would balance the sides, but that gap
+       carries the GP tracks of the row above.
+   * - cap_ratio bench
+     - Capacitances kept with ``let`` across ``reset`` were no longer
+       defined in the next run's plot, and ngspice stopped with "RHS
+       invalid".
+     - Every value that outlives a run is kept with ``set``.
+   * - rules check tests
+     - Deleting the N-well exclusion from LU.b's ties, or moving a spacing
+       threshold (10 to 0.39 um, 0.24 to 0.22 um on Metal3 to Metal5, 5 to
+       3 um on TopMetal2), still passed every test.
+     - Tests lie just either side of each width, space and run on every
+       metal, of LU.b's 20 um, and a tap inside an N-well must not count as
+       a tie. Each of 36 mutations of ``layout/rules.py`` now fails at
+       least one test.
+   * - chop_in, ota_pair rows
+     - chop_in's on-resistance and ota_pair's gm1 came out the same from
+       the C-only extraction as from the schematic, so neither row judged
+       the drawing.
+     - chop_in is also judged on its edge feedthrough, its OP-ON balance
+       and its plate load (``chop_in_feed``), ota_pair on its load on GP
+       and GN and their balance, and cap_array on its Cin match and its
+       GP-GN load balance. A Metal3 wire from OP over the PS bus, a 30 um
+       stub of GP's Metal2 bus, an unconnected PMOS finger, a missing Cin
+       unit and a TopMetal1 band of GP along a whole row each fail a row.
