@@ -40,25 +40,43 @@ xchop_dm VDD 0 X1P X1N X2P X2N HI LO          chopper
 xstage2  VDD 0 NB PB X2P X2N OUTP OUTN CMCS   ota_stage2
 xcmfb    VDD 0 NB PB OUTP OUTN VCM CMCF HI LO LO HI  cmfb
 
-* servo enabled, chop_srv straight
-xservo    VDD 0 NB PB OUTP OUTN VCM HI LO SOP SON CMR CMF XCR XCF servo_open
+* servo released from reset by the timer below, chop_srv straight
+xservo    VDD 0 NB PB OUTP OUTN VCM SRV SRVB SOP SON CMR CMF XCR XCF servo_open
 xchop_srv VDD 0 SOP SON DSP DSN HI LO LO HI LO HI VCM chop_srv
 
-* DC paths for .op only: 10 Mohm to VG defines the summing nodes against
-* the MIM series resistance, and 100 Gohm across each Cfb closes the
-* differential loop at DC. With the servo in place Newton fails and the op
-* comes from a 5 ms transient, so the summing nodes get 10 Mohm in place of
-* 1 Gohm to settle within it (their pole, near 2 kHz, sits outside every
-* common-mode loop). 1 Tohm across each Cdsl closes the
-* servo loop at DC too, so the integrator holds the output offset at zero
-* instead of railing. It is that high because Cdsl sits at VCM, and 10 Gohm
-* pulled the summing nodes 15 mV off VG.
+* DC paths for .op only
+* Newton fails with the servo in place, so the op comes from a 5 ms
+* transient, and every DC path must settle well within it. 10 Mohm to VG
+* defines the summing nodes against the MIM series resistance (pole near
+* 2 kHz). 1 Gohm across each Cfb closes the differential loop at DC with
+* Rfb/Rdc = 100, the gain of Cin/Cfb, so its corner (about 2 kHz) sits
+* beside that pole and far below the OTA's common-mode crossovers. With
+* 100 Gohm the time constant was 8 ms, and the start-up's differential kick
+* was still on the output at the end of the transient. 1 Tohm across each
+* Cdsl closes the servo loop at DC too, so the integrator holds the output
+* offset at zero instead of railing. It is that high because the Cdsl
+* plates sit near VDD/3, about 80 mV below VG, and must not pull the
+* summing nodes towards them.
 rdc_p GP  VG 10meg
 rdc_n GN  VG 10meg
-rfb_p FBP GP 100g
-rfb_n FBN GN 100g
+rfb_p FBP GP 1g
+rfb_n FBN GN 1g
 rds_p DSP GP 1t
 rds_n DSN GN 1t
+
+* Servo reset timer
+* The integrating nodes hold their common-mode charge on 40 pF against pA
+* sinks, so a transient that starts with the servo running leaves them
+* wherever the start-up put them, for seconds. The servo is therefore held
+* in reset for the first 3 ms of the op transient, as it is held in
+* operation, and Cint starts from X at vx. ngspice's transient op does not
+* advance time-dependent sources, so an RC (1 Mohm, 4.5 nF) times the
+* release. At 3 ms vx has settled under its reset load, and by 5 ms both
+* switch gates are at their rails.
+rrel  HI  REL 1meg
+crel  REL 0   4.5n
+bsrv  SRV  0  v = {vdd/2}*(1 + tanh((v(REL) - {vdd/2})/0.02))
+bsrvb SRVB 0  v = {vdd/2}*(1 - tanh((v(REL) - {vdd/2})/0.02))
 
 cl_p  OUTP 0 2p
 cl_n  OUTN 0 2p
@@ -117,12 +135,13 @@ iid   0   DY   0 ac 0
 set num_threads=1
 
 * Newton and both steppings fail once the servo is in place, so the op is
-* taken from a 5 ms transient alone. The integrating-node level is still
-* creeping there (its sinks carry pA), and that loop's crossover falls as
-* the op settles: 65 kHz after 0.5 ms, 44 Hz after 5 ms at tt.
-optran 0 0 0 1u 5m 0
+* taken from a 5 ms transient alone, with the servo released at 3 ms.
+* Every analysis below repeats that transient. Steps of 1 us and 2 us
+* gave the same margins to 0.001 deg at tt and ss_hot, so the longer step
+* is taken for half the run time.
+optran 0 0 0 2u 5m 0
 save v(GP) v(GN) v(VG) v(OUTP) v(OUTN) v(VCM) v(SOP) v(SON)
-+ v(xservo.xp) v(xservo.xn) v(xservo.vx)
++ v(xservo.xp) v(xservo.xn) v(xservo.vx) v(XCR) v(SRVB)
 + v(AXP) v(AXN) v(AYP) v(AYN) v(BX) v(BY) v(CX) v(CY) v(DX) v(DY)
 + i(vra_p) i(vra_n) i(vfa_p) i(vfa_n) i(vrb) i(vfb) i(vrc) i(vfc) i(vrd) i(vfd)
 
@@ -135,6 +154,8 @@ let sodm = v(SOP) - v(SON)
 let xpl  = v(xservo.xp)
 let xnl  = v(xservo.xn)
 let vxl  = v(xservo.vx)
+let vxcl = v(XCR)
+let rstl = v(SRVB)
 set sane = 0
 if (abs(vocm) lt 0.02) and (abs(vodm) lt 0.02) and (abs(vgcm) lt 0.02)
   set sane = 1
@@ -142,7 +163,8 @@ end
 echo "info: output cm error $&vocm V, differential $&vodm V"
 echo "info: servo output cm error $&socm V, differential $&sodm V"
 echo "info: summing nodes $&vgcm V from VG"
-echo "info: integrating nodes xp $&xpl V, xn $&xnl V, vx $&vxl V"
+echo "info: integrating nodes xp $&xpl V, xn $&xnl V, vx $&vxl V, sink gates $&vxcl V"
+echo "info: servo reset gate $&rstl V"
 
 * ------------------------------------------------------------------------------
 * Loop gains

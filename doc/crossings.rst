@@ -152,9 +152,14 @@ offset row.
 The following cases miss a row or gave no figure, and each is listed in
 ``signoff/pending``.
 
-- ``cmloop`` printed no figure at ss_cold_high and ss_bcs. Its run folders
-  were emptied by the following runs, so the cause was not read. The same
-  testbench prints a margin at the locked corners.
+- ``cmloop`` printed no figure at ss_cold_high and ss_bcs. With the servo's
+  output buffers in, copies of the testbench of that time read -20.8 and
+  -31.0 mV of differential output there, and integrating nodes 72 and
+  177 mV below vx, for the causes in the cmloop row of section 2 of the
+  design failures. The mended testbench reads 81.67 deg at ss_cold_high,
+  83.03 at ff_hot_low, 83.34 at ss_bcs and 82.65 at ff_wcs (``signoff sim
+  crossings/ccia.toml cmloop`` at each crossing). ``noise`` has not been
+  run at the crossings since the buffers came in.
 - The servo's baseband share is 4.3 to 6.3 uVrms at every crossing, as at
   the locked corners, because the first-cut servo is still in place.
 - The second stage's share reads 2.1 to 2.5 uVrms at the two fast

@@ -644,3 +644,37 @@ run (bench and corner) that showed them, all of 2026-12-25.
        cut, release passed its 6-minute time-out.
      - Taken back. The Cdsl plates are held at VCM instead while the
        servo is held off (chop_srv row above).
+   * - cmloop
+     - ``cmloop`` printed no figure at any corner. In the signoff run of
+       b6537d6 its operating point held -22.7 mV of differential output at
+       tt and -20.5 mV at ff_hot, and at ss_cold and ss_hot the integrating
+       nodes sat 138 and 52 mV below vx. Copies of the testbench that
+       printed the servo's nodes after the 5 ms operating-point transient
+       showed two causes. At tt SOP - SON was 28 uV and GP - GN 1 nV, so
+       the servo did not set the output. A trace of the transient put a
+       start-up kick of -44 mV on the output at 0.2 ms, which decayed with
+       about 7 ms, the corner of the 100 Gohm stand-in across each Cfb,
+       and still read -22.7 mV at 5 ms. With 10 Gohm it read -0.14 mV.
+       The integrating nodes kept the common-mode charge that the start-up
+       left on Cint, 16 mV below vx at tt with the sink gates at 30 mV, and
+       only the ladder's pA can raise them, which takes seconds. A reset
+       released at 1 ms still left them 16 mV low at ss_cold, because vx
+       had not settled under the switches' 80 pF load and rose when they
+       opened.
+     - The stand-ins across Cfb are 1 Gohm, so Rfb/Rdc equals the gain of
+       100 and their corner sits near 2 kHz. The servo is held in reset for
+       the first 3 ms of the transient through an RC timer, because
+       ngspice's transient operating point does not advance time-dependent
+       sources. The differential output then reads -0.12 to 0.10 mV, the
+       integrating nodes sit within 0.4 mV of vx at the slow corners and
+       4.5 to 5.6 mV below it at the fast ones, and the integrating-node
+       loop crosses at 1.7 Hz (ss_cold) to 40.7 Hz (ff_hot) with at least
+       90 degrees. ``pm_deg`` reads 81.65 at tt, 83.29 at ss_cold, 83.62 at
+       ss_hot and 81.41 at ff_hot, each time on the servo's output loop
+       (``signoff sim`` of ``cmloop``). At the crossings ss_cold_high and
+       ss_bcs, where the earlier testbench read -20.8 and -31.0 mV of
+       differential output and integrating nodes 72 and 177 mV below vx,
+       it reads 81.67 and 83.34, and 83.03 at ff_hot_low and 82.65 at
+       ff_wcs (``signoff sim`` of ``crossings/ccia.toml``). A 2 us step
+       gives the same margins as 1 us to 0.001 degrees, so a run takes 64
+       to 95 s of CPU against about 116 s before.
