@@ -107,10 +107,8 @@ specification was eased for any of them.
      - First-stage gain of at least 46 dB and large PMOS inputs in the
        servo OTA.
      - ``noise`` prints ``servo_uvrms`` and ``stage2_uvrms`` beside the
-       chopped estimate. At tt they read 4.5 and 0.83 uVrms, both over the
-       0.2 uVrms goal, and the servo alone is over the whole budget. The
-       finding stays open in ``signoff/pending`` until the servo OTA and the
-       second stage are reworked.
+       chopped estimate, held by the rows ``servo_noise`` and
+       ``stage2_noise`` (R15, R16, R22).
 
 2. Second review
 ================
@@ -139,11 +137,7 @@ Each was taken to the shortest simulation that shows it.
        falling edge after RST, so GP and GN are released first.
      - ``release`` testbench and the project row ``reset_release``
        (baseband GP - GN at most 100 uV, either sign of offset, no
-       ``.ic`` on GP or GN). It reads 7.19 uV with the 50 ns step limit
-       in the sign-off run of 2026-12-25 and 14.2 uV with 100 ns in a
-       ``signoff sim`` run at tt of the same day. At this level the figure
-       depends on the integration step, and both readings are far below
-       the limit.
+       ``.ic`` on GP or GN), open under R31.
    * - S2
      - Nothing holds the common mode of the servo's integrating nodes. A
        0.15 pA imbalance of the Gm output currents into 40 pF drifts both
@@ -175,9 +169,9 @@ Each was taken to the shortest simulation that shows it.
      - The pseudo-resistors are now 0.11 to 0.47 Gohm over the corners,
        driven from a replica (R18). The mismatch run takes GP and GN from
        its operating point.
-     - ``loop`` prints the leakage shift of GP, -5.1 to 0.6 mV over the
-       corners in the ``.ci/run`` of 6e953a5. The GP - GN difference at
-       3 sigma is not shown yet and stays listed in ``signoff/pending``.
+     - ``loop`` prints the leakage shift of GP, and ``mismatch`` the change
+       of GP - GN over its window. The 10 mV bound over the mismatch
+       samples stays listed in ``signoff/pending`` until it is shown.
 
 3. Review after the first cut
 =============================
@@ -210,10 +204,7 @@ case with its severity, the fix and the run that covers it.
        preset to SOP - SON = -(Cin/Cdsl) eoff at every corner.
      - The servo testbench's ``settle_us`` (row ``servo_settling_step``),
        ``tone``'s ``drift_mv`` (row ``drift``), and the function, gain and
-       THD rows at +-50 mV. In the ``signoff run`` of b6537d6 the step
-       settles in 0.265 to 0.385 us, the gain reads 39.70 to 39.92 dB at
-       every corner, THD -63.1 to -82.8 dB, and the drift stays within
-       1.92 mV.
+       THD rows at +-50 mV.
    * - R13
      - chop_srv switches about 40 ns before chop_in, through a faster
        path. GP - GN reaches -112 mV for about 40 ns at each edge and the
@@ -223,9 +214,7 @@ case with its severity, the fix and the run that covers it.
        0.09 ns of its edges, and the Cdsl path's time constant matches the
        Cin path's at the 5 kohm electrode.
      - ``tone`` prints ``gpgn_peak_mv`` and ``gpgn_area_mvns`` after the
-       edges: 175 mV and 2697 mV ns in the first cut at tt, 32 to 38 mV and
-       387 to 948 mV ns over the corners in the ``signoff run`` of
-       b6537d6.
+       edges.
    * - R14
      - A class-AB output inside the Miller integrator still drops by about
        0.13 V at each edge, Cint copies it onto the integrating nodes, and
@@ -291,10 +280,7 @@ case with its severity, the fix and the run that covers it.
      - The divider in few devices (an 8:1 mirror and a three-section MOS
        ladder, 80 MOS in the whole servo), gain and power judged on the
        +-50 mV tone runs, and each fault aimed at its shortest testbench.
-     - The CI times in the README. A ``signoff run`` of b6537d6 took 32.5
-       minutes and 231 CPU-minutes, still over the aim, because the
-       stepped CLK edges and the 40 ms noise operating point took back
-       what the smaller servo saved.
+     - The CI times in the README.
    * - R21
      - The first stage's gain is about 36 dB at tt, ss_cold and ss_hot and
        23 dB at ff_hot, so stage 2's offset sets the offset spread
@@ -302,11 +288,148 @@ case with its severity, the fix and the run that covers it.
      - serious
      - A first stage of at least 46 dB at every corner, with its headroom
        closed at both supply ends.
-     - ``loop`` prints ``stage1_gain_db``, held by the row ``stage1_gain``
-       (49.2 dB at ff_hot to 59.7 dB at tt in the ``.ci/run`` of 6e953a5),
+     - ``loop`` prints ``stage1_gain_db``, held by the row ``stage1_gain``,
        and the ``offset`` row.
 
 Two minor points were also taken. The servo OTA keeps small inputs at its
 integrating nodes, because their gate leakage must match within 0.1 pA.
 One extracted summing-node capacitance serves the loop's feedback factor
 and the noise budget's attenuation.
+
+4. Review after the corners work
+================================
+
+The corners work was read at tt device by device in the noise testbench,
+cell by cell in the netlists, and line by line in the layout script and its
+rules. The servo's rework was then read by a reviewer who had no part in it.
+The table gives each case with its severity, the fix, and the rows and runs
+that cover it. Figures are kept in the README's results table and in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - The servo's baseband noise is about five times the whole noise
+       limit, while the chopped estimate alone reads under 2 uVrms. Every
+       servo device sits ahead of chop_srv, and the buffers' load mirrors
+       make most of it.
+     - serious
+     - The in-band total, the chopped estimate with the servo's and
+       stage 2's baseband terms in root sum of squares, is a row of its
+       own. chop_srv moves ahead of the buffers and the integrator is
+       chopped. The total is built. The servo's rework is not.
+     - ``noise`` prints ``total_uvrms`` and ``servo_uvrms``, held by the
+       rows ``noise_total`` and ``servo_noise`` at every corner. Both are
+       listed in ``signoff/pending`` until the servo is rebuilt.
+   * - R23
+     - A buffer that ramps 0.51 V in 100 ns behind chop_srv leaves about
+       52 mV of GP - GN after each edge, because the Cin path settles with
+       a time constant near 13 ns.
+     - serious
+     - Buffer edges within 12 ns of the Cin path's mean delay. Not built,
+       it comes with the servo's rework.
+     - ``tone`` prints the peak and area of GP - GN after the edges. The
+       servo testbench's edge-delay figure is not built yet.
+   * - R24
+     - Behind chop_srv a buffer's floor near 100 kHz folds into the band.
+     - serious
+     - At most 31 nV/rtHz a buffer, counted in the chopped estimate. Not
+       built. Today the servo's floor is taken out of the estimate,
+       because every servo device sits ahead of chop_srv.
+     - ``noise``, once the buffers sit behind chop_srv.
+   * - R25
+     - The buffers' gates kick the integrator's outputs at each edge, and
+       Cint carries the kick to the integrating nodes while a shared-phase
+       integrator chopper switches.
+     - serious
+     - The integrator's choppers lag chop_srv's edges by at least 100 ns.
+       Not built.
+     - The servo testbench's leakage with chop_srv on time and 1 ns
+       early, once the integrator is chopped.
+   * - R26
+     - The chopped integrator's leakage counts both edges and both gates,
+       and the pair's Cgd carries the first stage's swing, above the
+       linear full scale of an undegenerated pair.
+     - serious
+     - A cascoded integrator pair with at least 80 dB of DC gain, and its
+       leakage held to 0.26 pA. Not built.
+     - The servo testbench's ``leak_pa`` and DC gain, with a row, once the
+       integrator is chopped.
+   * - R27
+     - The servo's noise budget added up to more than its own row, and the
+       static testbench counted devices at baseband that chopping keeps
+       out of the band.
+     - serious
+     - 0.25 uVrms for the integrator and 0.15 uVrms of shot noise, each
+       group measured as it reaches the band. Not built.
+     - ``noise`` at every corner. Its measurement already splits a chopped
+       servo core into white and 1/f parts.
+   * - R28
+     - At 1.08 V the buffers' inputs swing from 0.285 to 0.795 V, beyond
+       the PMOS tail's range.
+     - serious
+     - Complementary input stages. Not built. The integrator's outputs sit
+       at VDD/3 meanwhile.
+     - The servo testbench at ss_cold and +-50 mV.
+   * - R29
+     - Each Cint unit was 6642 um2, above MIM.g's 5625 um2.
+     - serious
+     - Five 72.9 um units a side, 8 pF each, which keep the 39.9 pF.
+     - The netlist's unit size. DRC comes when the servo is drawn.
+   * - R30
+     - The servo testbench biased the servo from ideal 250 nA sources, so
+       its settling and Gm did not follow the corner.
+     - serious
+     - The testbench takes NB and PB from the bias cell.
+     - The servo testbench's ``settle_us`` (row ``servo_settling_step``),
+       ``gm_ps`` and ``hp_hz`` at every corner.
+   * - R31
+     - ``release`` holds the servo off at +-50 mV, so the output rails and
+       the figure is the period mean of a square wave on GP - GN.
+     - serious
+     - Open. RST_N low holds the servo off and resets its integrator, as
+       the reset sequence requires, so no working loop exists after a
+       release at +-50 mV until the servo has walked back over about a
+       second. A release with the servo at its preset needs a reset that
+       keeps the integrator's charge.
+     - The ``reset_release`` row, still on the railed amplifier, and its
+       entry in ``signoff/pending``.
+   * - R32
+     - Rows once met (ripple, common-mode phase margin) lost their figures
+       to a stopped mismatch sample and an operating-point guard.
+     - serious
+     - A row once met is mended, not listed. ``cmloop`` holds the servo in
+       reset through the first 3 ms of its operating-point transient and
+       closes Cfb with 1 Gohm, and ``noise`` takes one 5 us-step
+       transient.
+     - The ``cm_phase_margin``, ``noise``, ``offset`` and ``ripple`` rows
+       at every run.
+   * - R33
+     - ota_pair's dummies were separate diffusions, and cap_array's Cfb
+       units lay about 83 um from the Cin centroids, with the two Cin
+       centroids 3.3 um apart and two empty spare sites.
+     - serious
+     - Each ota_pair row is one diffusion with tied dummy gates at its
+       ends. Both Cin groups share the array's centre, Cfb sits beside it,
+       and every spare site holds a dummy unit.
+     - ``tests/test_layout.py`` reads the centroids from the GDS and fails
+       above 1 um for Cin and the input pairs.
+   * - R34
+     - The own rules' tests passed with a threshold moved or the N-well
+       exclusion removed, and the drawn cells' rows did not depend on the
+       drawing.
+     - serious
+     - Rules tests just either side of every threshold, and a P+ tap in an
+       N-well. Each drawn cell is judged on figures that its extraction
+       moves (edge feedthrough and plate load of chop_in, gate load and
+       GP/GN balance of ota_pair, Cin match and summing-node load balance
+       of cap_array).
+     - ``tests/test_rules.py`` and the rows of the three analog
+       configurations.
