@@ -170,6 +170,10 @@ if kc ge 0
   let x = tdb[kc]/(tdb[kc] - tdb[kc+1])
   let fct = exp(ln(fr[kc]) + x*(ln(fr[kc+1]) - ln(fr[kc])))
   let pmt = 180 + tph[kc] + x*(tph[kc+1] - tph[kc])
+
+  * The phase is unwrapped from 0.1 Hz, where it may start a turn away, so
+  * the margin is taken within -180 to 180 deg. At ss_bcs it read 449 deg.
+  let pmt = pmt - 360*floor((pmt + 180)/360)
   set tok = 1
   set fct = $&fct
   set pmt = $&pmt

@@ -751,3 +751,10 @@ run (bench and corner) that showed them, all of 2026-12-25.
        ff_wcs (``signoff sim`` of ``crossings/ccia.toml``). A 2 us step
        gives the same margins as 1 us to 0.001 degrees, so a run takes 64
        to 95 s of CPU against about 116 s before.
+   * - loop
+     - At the crossing ss_bcs ``loop`` printed a phase margin of 449.16 deg.
+       The phase of the loop gain is unwrapped from 0.1 Hz, and there it
+       started a turn away from the other corners' start.
+     - The margin is taken within -180 to 180 deg. ss_bcs reads 89.16 deg
+       and ss_cold_high 90.15 deg as before (``signoff sim
+       crossings/ccia.toml loop`` at both crossings).
