@@ -14,8 +14,13 @@
 vdd    VDD 0 {vdd}
 vss    VSS 0 0
 vvcm   VCM 0 {vcm}
-vrst   RST_N 0 {vdd}
 vservo SERVO_ON 0 0
+
+* Every sample starts from reset, so the summing nodes start on VG and the
+* reset and hold flops are set whatever the operating point would leave.
+* RST_N rises at 1 us, and reset clears at the first CLK edge (2.5 us).
+vrst   RSTS 0 pwl(0 0 1u 0 1.005u {vdd})
+rrst   RSTS RST_N 1k
 
 * ------------------------------------------------------------------------------
 * Electrodes at VCM and clock
@@ -41,13 +46,10 @@ coutn OUTN 0 2p
 * ------------------------------------------------------------------------------
 * In the operating point the choppers are static and Cfb passes no DC, so
 * nothing holds the differential output, and a sample with some offset would
-* start railed. The outputs and the servo outputs are preset to VCM. GP and
-* GN take their own operating point, leakage shift included, and every other
-* node settles around the presets.
+* start railed. The outputs and the servo outputs are preset to VCM, the
+* reset holds GP and GN on VG, and every other node settles around them.
 .ic v(OUTP)={vcm} v(OUTN)={vcm}
 .ic v(xdut.sop)={vcm} v(xdut.son)={vcm}
-
-.include bench/clock_state.inc
 
 * The truncation tolerance is left at ngspice's default. At 20, sample 19
 * stopped with "timestep too small" at the first CLK edge, and four others
@@ -58,12 +60,12 @@ set wr_singlescale
 set wr_vecnames
 save outp outn xdut.gp xdut.gn xdut.vg
 
-* The clockgen flops keep Newton from converging, so ngspice takes the
-* operating point from a short transient, in which no .ic holds. That
-* transient stopped with "timestep too small" in some samples unless the
-* supplies ramp over 1 us in it. The default gmin of 1 pS let other samples
-* stop at the first chopping edge, and 1 fS is far below the pseudo-resistors'
-* 2 nS.
+* With the flops held in reset, gmin or source stepping finds the operating
+* point in most samples. The others fall back to a short transient, in which
+* no .ic holds, and which stopped with "timestep too small" in some samples
+* unless the supplies ramp over 1 us in it. The default gmin of 1 pS let
+* other samples stop at the first chopping edge, and 1 fS is far below the
+* pseudo-resistors' 2 nS.
 option gmin=1e-15
 
 * Sample 12 stopped with "timestep too small" at INP at the CLK edge at

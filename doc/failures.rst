@@ -644,3 +644,40 @@ run (bench and corner) that showed them, all of 2026-12-25.
        cut, release passed its 6-minute time-out.
      - Taken back. The Cdsl plates are held at VCM instead while the
        servo is held off (chop_srv row above).
+   * - mismatch
+     - Sample 4 stopped with "timestep too small" at INP at 2.51 us, about
+       10 ns after the first CLK edge (``signoff sim`` of ``mismatch`` at tt,
+       five samples). The operating point comes from ngspice's transient
+       fallback, which left the reset flop set in samples 3, 4 and 5 and
+       clear in samples 1 and 2. In sample 4 reset therefore cleared at the
+       first CLK edge, and RSTQ reached the hold flop through the two
+       long-channel inverters about 9 ns later. A copy of the run that saved
+       every node showed CLK, INP, the chop_in phases, GP and GN still at
+       the stop, with the hold flop's master latch flipping (node a falling
+       through 0.59 V from 1.36 V, node bm rising). That flip falls after
+       the stepped CLK edge, and the next step met the NaN restart of the
+       stepped-edge row above. A 45 ns step limit stopped at the same
+       instant. Where the operating point left reset clear, the summing
+       nodes were never reset and started at 0.58 V, so GP and GN sat
+       67 mV above VG through the window. That is the 68.5 mV of the
+       summing-node finding.
+     - ``mismatch`` holds RST_N low through the operating point and raises
+       it at 1 us, so every sample starts from reset with GP and GN on VG,
+       as after power-up, and reset clears at the first CLK edge. The
+       released-state presets of ``clock_state.inc`` are no longer
+       included, because they would fight the reset. With the reset held,
+       gmin or source stepping finds the operating point in 22 of the 24
+       samples, and the transient fallback in the other two. All 24
+       samples run to 0.4 ms at tt. Samples 1, 2, 3 and 5 hold 0.2 to
+       0.7 % more time points than before, and samples 1 and 5, run beside
+       the previous deck, take 143 and 141 s of CPU against 154 s. The
+       offsets read -1.40 to 1.93 uV (2.94 uV at 3 sigma), the ripple 0.15
+       to 7.53 mVpp (9.20 mVpp at 3 sigma), GP and GN stay within 4.9 mV of
+       VG through the window (1.9 mV in the mean over the window), and the
+       change of GP - GN reads -34.1 to 30.4 uV (``signoff sim`` of
+       ``mismatch`` at tt, 24 samples, 2026-12-26). The ripple of a sample
+       still drifts through the window (sample 3 from 0.0 to 0.6 mVpp a
+       period), so it follows the start. It moved from 22.3 to 6.84 mVpp
+       in sample 2 and from 7.20 to 0.39 mVpp in sample 3. The NaN restart
+       itself is not mended. Sample 4 ran the same time points as before
+       up to 2.50978 us, and the next step passed.
