@@ -49,11 +49,12 @@ ranges allow. They are defined in ``crossings/ccia.toml`` and run by
 ==========
 
 Each block's shortest testbench was run once at each crossing by
-``make crossings CROSSING_FLAGS="-j 2"`` at commit e756290 on 2026-12-25,
-with chop_in, cap_array and ota_pair simulated from their extraction and
-the first-cut servo, before its output buffers came in. The ``cmloop`` and
-``noise`` figures have not been run again at the crossings since. The table gives the figures that the testbenches
-printed.
+``signoff sim crossings/ccia.toml`` on 2026-12-26, with chop_in, cap_array
+and ota_pair simulated from their extraction and the servo with its output
+buffers. ``noise``, ``startup`` and the cell testbenches ran at commit
+d5a5c9a, and ``loop`` and ``cmloop`` at 8d2314e, which differs from it in
+``loop``'s phase-margin wrap alone. The table gives the figures that the
+testbenches printed.
 
 .. list-table::
    :header-rows: 1
@@ -65,45 +66,50 @@ printed.
      - ss_bcs
      - ff_wcs
    * - ``loop.pm_deg`` (at least 55)
-     - 90.13
-     - 90.20
-     - 89.60
-     - 90.71
+     - 90.15
+     - 90.23
+     - 89.16
+     - 90.70
    * - ``loop.fc_hz``
-     - 4515
-     - 10332
-     - 8452
-     - 5580
+     - 4476
+     - 10279
+     - 8483
+     - 5553
    * - ``loop.stage1_gain_db`` (at least 46)
-     - 54.29
-     - 49.53
-     - 58.69
-     - 52.66
+     - 54.43
+     - 49.28
+     - 59.24
+     - 52.70
    * - ``loop.gp_shift_mv`` (under 10)
-     - 1.04
-     - -5.40
-     - -0.02
-     - -2.45
+     - 0.83
+     - -6.78
+     - -8.56
+     - -4.19
    * - ``cmloop.pm_deg`` (at least 45)
-     - no figure
-     - 81.77
-     - no figure
-     - 82.89
+     - 81.67
+     - 83.04
+     - 83.35
+     - 82.65
    * - ``noise.vn_uvrms`` (at most 2)
-     - 1.834
-     - 1.561
-     - 1.514
-     - 1.873
+     - 1.743
+     - 1.319
+     - 1.314
+     - 1.722
    * - ``noise.servo_uvrms`` (at most 0.3)
-     - 4.28
-     - 6.26
-     - 4.44
-     - 5.90
+     - 10.29
+     - 12.17
+     - 10.60
+     - 11.96
    * - ``noise.stage2_uvrms`` (at most 0.3)
+     - 0.061
      - 0.142
-     - 2.528
-     - 0.218
-     - 2.144
+     - 0.037
+     - 0.085
+   * - ``noise.total_uvrms`` (at most 2)
+     - 10.44
+     - 12.24
+     - 10.68
+     - 12.08
    * - ``startup.iref_na``, either ramp (at least 10)
      - 231.2
      - 579.3
@@ -125,15 +131,15 @@ printed.
      - 3.238
      - 0.801
    * - ``cap_ratio.ratio_db``
-     - 40.172 to 40.174
-     - 40.173 to 40.174
-     - 40.173 to 40.174
-     - 40.172 to 40.174
+     - 40.129 to 40.154
+     - 40.120 to 40.150
+     - 40.120 to 40.150
+     - 40.129 to 40.154
    * - ``ota_pair_gm.gm1_us``
-     - 49.94
-     - 39.79
-     - 49.94
-     - 39.79
+     - 49.80
+     - 39.95
+     - 49.80
+     - 39.95
 
 3. Ripple at the fast corner
 ============================
@@ -149,21 +155,12 @@ offset row.
 4. Open cases
 =============
 
-The following cases miss a row or gave no figure, and each is listed in
+The following cases miss a row at the crossings, and each is listed in
 ``signoff/pending``.
 
-- ``cmloop`` printed no figure at ss_cold_high and ss_bcs. With the servo's
-  output buffers in, copies of the testbench of that time read -20.8 and
-  -31.0 mV of differential output there, and integrating nodes 72 and
-  177 mV below vx, for the causes in the cmloop row of section 2 of the
-  design failures. The mended testbench reads 81.67 deg at ss_cold_high,
-  83.03 at ff_hot_low, 83.34 at ss_bcs and 82.65 at ff_wcs (``signoff sim
-  crossings/ccia.toml cmloop`` at each crossing). ``noise`` has not been
-  run at the crossings since the buffers came in.
-- The servo's baseband share is 4.3 to 6.3 uVrms at every crossing, as at
-  the locked corners, because the first-cut servo is still in place.
-- The second stage's share reads 2.1 to 2.5 uVrms at the two fast
-  crossings. This figure comes from a static ``.noise`` run whose summing
-  nodes are held through the pseudo-resistors (0.11 Gohm at ff_hot), which
-  bends the loop below about 130 Hz, so it overstates the share that
-  chopping leaves. The measurement is not settled yet.
+- The servo's baseband share is 10.3 to 12.2 uVrms at every crossing, as
+  at the locked corners, so the in-band total misses 2 uVrms there too.
+  The servo's rework is listed as ``design:servo_rework``.
+- ``loop`` printed a phase margin of 449.16 deg at ss_bcs before its
+  margin was taken within -180 to 180 deg, as section 2 of the design
+  failures records. The table gives the mended figure.

@@ -9,6 +9,8 @@ import sys
 import gdstk
 import numpy
 
+import rules
+
 # ------------------------------------------------------------------------------
 # Kit layers and connections
 # ------------------------------------------------------------------------------
@@ -37,20 +39,7 @@ PAIRS = {
 
 
 def read(path):
-    """Flat polygons by layer and labels of the one top cell."""
-    try:
-        library = gdstk.read_gds(str(path))
-    except Exception as error:
-        raise SystemExit(f"centroids.py: cannot read {path}: {error}")
-    tops = library.top_level()
-    if len(tops) != 1:
-        raise SystemExit(f"centroids.py: {path} has {len(tops)} top cells, not one")
-    flat = tops[0].copy(tops[0].name + "_flat", deep_copy=True).flatten()
-    layers = {}
-    for polygon in flat.polygons:
-        if polygon.datatype == 0:
-            layers.setdefault(polygon.layer, []).append(polygon)
-    return tops[0].name, layers, flat.labels
+    return rules.read(path, "centroids.py")
 
 
 def centroid(polygons):

@@ -27,21 +27,21 @@ GRID = 0.001
 TINY_AREA = 1e-6
 
 
-def read(path):
-    """Flat polygons of the one top cell, by layer; datatype 0 only."""
+def read(path, tool="rules.py"):
+    """Flat polygons of the one top cell by layer (datatype 0 only), and its labels."""
     try:
-        library = gdstk.read_gds(path)
+        library = gdstk.read_gds(str(path))
     except Exception as error:
-        raise SystemExit(f"rules.py: cannot read {path}: {error}")
+        raise SystemExit(f"{tool}: cannot read {path}: {error}")
     tops = library.top_level()
     if len(tops) != 1:
-        raise SystemExit(f"rules.py: {path} has {len(tops)} top cells, not one")
+        raise SystemExit(f"{tool}: {path} has {len(tops)} top cells, not one")
     flat = tops[0].copy(tops[0].name + "_flat", deep_copy=True).flatten()
     layers = {}
     for polygon in flat.polygons:
         if polygon.datatype == 0:
             layers.setdefault(polygon.layer, []).append(polygon)
-    return tops[0].name, layers
+    return tops[0].name, layers, flat.labels
 
 
 def merge(polygons):
@@ -118,7 +118,7 @@ def main():
 
     latch_total, spacing_total = 0, 0
     for path in arguments.gds:
-        name, layers = read(path)
+        name, layers, _ = read(path)
         latch = latch_up(layers)
         spacing = {layer: wide_spacing(layers, number, rules) for layer, (number, rules) in WIDE_SPACING.items()}
         print(f"{name}: LU.b {latch}, " + ", ".join(f"{layer} {count}" for layer, count in spacing.items()),
