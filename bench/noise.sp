@@ -63,6 +63,14 @@ rfb_n  FBN GN 100g noisy=0
 rdsl_p DSP GP 100g noisy=0
 rdsl_n DSN GN 100g noisy=0
 
+* The transient operating point below starts from these typical levels, as
+* loop's Newton does. Started from zero, it stopped with "timestep too
+* small" at ss_cold as the pseudo-resistors' gate drive came up.
+.nodeset v(NB)=0.27 v(PB)={vdd-0.43} v(VG)=0.47 v(GP)=0.47 v(GN)=0.47
+.nodeset v(SP)=0.79 v(SN)=0.21 v(DNP)=0.34 v(DNN)=0.34 v(X1P)=0.52 v(X1N)=0.52
+.nodeset v(OUTP)={vdd/2} v(OUTN)={vdd/2} v(CMC)={vdd-0.43}
+.nodeset v(xpseudo.vpr)=0.2 v(xstage1.vcn)=0.58
+
 * ------------------------------------------------------------------------------
 * Analyses
 * ------------------------------------------------------------------------------

@@ -795,3 +795,16 @@ run (bench and corner) that showed them, all of 2026-12-25.
        in sample 2 and from 7.20 to 0.39 mVpp in sample 3. The NaN restart
        itself is not mended. Sample 4 ran the same time points as before
        up to 2.50978 us, and the next step passed.
+   * - noise
+     - With the drawn core's new extraction, the noise operating-point
+       transient stopped with "timestep too small" at ss_cold in the
+       ``signoff run`` of a0e732c. A scratch copy started from zero with
+       ``uic`` stopped at 53.7 us, while the pseudo-resistors' gate drive
+       fell from 0.58 to 0.25 V and their chains followed, and every other
+       node was still. Steps of 2, 3, 4 and 6 us ran through, 5 us did not,
+       and an iteration limit of 10 or 20 or trapezoidal integration did
+       not help.
+     - The transient starts from the typical levels of ``loop``'s
+       ``.nodeset`` lines instead of from zero. With the 5 us step it runs
+       at every corner (``signoff sim`` of ``noise`` at the four corners),
+       and the figures move by at most 0.6 %.
