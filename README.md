@@ -25,13 +25,13 @@ project sweeps in ngspice at each corner. They are hand-written, except
 
 The first stage is a current-reuse pair whose NMOS half drains into
 cascodes, with capacitors across the PMOS pair's gate-drain capacitance, so
-its gain holds at least 49 dB at every corner. The summing nodes are biased
+its gain holds at least 48 dB at every corner. The summing nodes are biased
 through PMOS pseudo-resistors of 0.11 to 0.47 Gohm, whose gate drive comes
 from a replica. While HOLD is high, chop_in shorts the Cin plates and holds
 them at VCM, so the release of hold steps no common mode onto the summing
 nodes. The servo divides the currents of a degenerated nA pair by 2048 in
-an 8:1 mirror and a three-section MOS ladder, integrates them on 40 pF a
-side, and drives SOP and SON through one class-AB unity-gain buffer a side,
+an 8:1 mirror and a three-section MOS ladder, integrates them on five 8 pF
+units a side, and drives SOP and SON through one class-AB unity-gain buffer a side,
 80 MOS in all. chop_srv switches on copies of chop_in's phase gates, within
 0.09 ns of chop_in's edges, through a path whose time constant matches the
 Cin path's. While the servo is held off, chop_srv opens and ties the Cdsl
@@ -40,43 +40,63 @@ plates to VCM, so the buffers' offsets do not reach the summing nodes.
 ## 2 Results
 
 The table below gives each row of the specification and of the project.
-The figures come from one `signoff run signoff/ccia.toml` of commit b6537d6
-on 2026-12-26. chop_in, cap_array and ota_pair are simulated from their
-C-only extraction, and every other cell from its schematic with estimated
-wire loads. No figure comes from the real-number model, which is not built
-yet.
+The figures come from the `.ci/run` of commit 4b08b4d on a clean clone on
+2026-12-26, whose `signoff run signoff/ccia.toml` ended SIGNOFF OPEN and
+whose three cell configurations ended SIGNOFF PASS. chop_in, cap_array and
+ota_pair are simulated from their C-only extraction, and every other cell
+from its schematic with estimated wire loads. No figure comes from the
+real-number model, which is not built yet.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| Gain at +-50 mV, typical (function_typical) | 39 to 41 dB | 39.90 dB at -50 and +50 mV | met |
-| Gain at +-50 mV, every corner (function_corners) | 39 to 41 dB | 39.70 dB (ss_cold) to 39.92 dB (ff_hot) | met |
-| Gain (gain) | 39.5 to 40.5 dB | 39.70 dB (ss_cold) to 39.92 dB (ff_hot) | met |
-| THD at +-50 mV | at most -60 dB | -74.0 and -82.8 dB at tt, -66.4 and -68.8 at ss_cold, -67.9 and -68.9 at ss_hot, -63.1 and -63.8 at ff_hot | met |
+| Gain at +-50 mV, typical (function_typical) | 39 to 41 dB | 39.85 dB at -50 and +50 mV | met |
+| Gain at +-50 mV, every corner (function_corners) | 39 to 41 dB | 39.64 dB (ss_cold) to 39.87 dB (ff_hot) | met |
+| Gain (gain) | 39.5 to 40.5 dB | 39.64 dB (ss_cold) to 39.87 dB (ff_hot) | met |
+| THD at +-50 mV | at most -60 dB | -72.6 and -80.7 dB at tt, -65.6 and -67.8 at ss_cold, -66.4 and -68.2 at ss_hot, -62.5 and -63.0 at ff_hot | met |
 | Power at +-50 mV, tt | at most 30 uW | 13.11 uW | met |
-| Noise, 1 Hz to 1 kHz (chopped estimate) | at most 2 uVrms | 1.49 at tt, 1.83 at ss_cold, 1.28 at ff_hot; no figure at ss_hot | open at ss_hot |
+| Noise, 1 Hz to 1 kHz, chopped estimate (noise) | at most 2 uVrms | 1.49 at tt, 1.84 at ss_cold, 1.86 at ss_hot, 1.29 at ff_hot | met |
+| In-band noise total, estimate with the baseband terms (project) | at most 2 uVrms | 10.82 at tt, 10.53 at ss_cold, 11.98 at ss_hot, 12.22 at ff_hot | open |
 | Phase margin | at least 55 deg | 89.8 to 90.2 deg | met |
-| CM phase margin | at least 45 deg | no figure at any corner (operating-point guard) | open |
+| CM phase margin | at least 45 deg | 81.4 deg (ff_hot) to 83.6 deg (ss_hot) | met |
 | Start-up current | at least 10 nA | 206.8 nA at ss_cold to 628.6 nA at ff_hot | met |
 | Start-up time | at most 200 us | 40.8 us at ss_cold (1 us ramp) | met |
-| Offset, abs(mean) + 3 sigma, 24 samples | at most 50 uV | 3.08 uV over the 23 samples that ran; sample 4 stopped | open |
-| Ripple, abs(mean) + 3 sigma, 24 samples | at most 50 mVpp | 21.6 mVpp over the same 23 samples | open |
-| First-stage gain (project) | at least 46 dB | 49.2 dB at ff_hot to 59.7 dB at tt | met |
-| Output drift over the tone window (project) | +-5 mV | -1.86 to 1.92 mV | met |
-| Servo step settling (project) | at most 0.5 us | 0.265 us (tt) to 0.385 us (ss_cold) | met |
-| Servo baseband noise (project) | at most 0.3 uVrms | 10.1 to 11.7 uVrms | open |
-| Second-stage baseband noise (project) | at most 0.3 uVrms | 0.036 at tt, 0.062 at ss_cold, 0.151 at ff_hot; no figure at ss_hot | open at ss_hot |
-| Reset release (project) | at most 100 uV | 10.4 uV (tt, +50 mV) to 81.0 uV (ff_hot, -50 mV) | met |
-| Servo polarity (project) | at least 0 1/s | 1.03 (ss_cold) to 2.69 1/s (ff_hot) | met |
+| Offset, abs(mean) + 3 sigma, 24 samples | at most 50 uV | 3.21 uV (samples from -2.21 to 1.83 uV) | met |
+| Ripple, abs(mean) + 3 sigma, 24 samples | at most 50 mVpp | 6.69 mVpp (samples from 0.14 to 6.63 mVpp) | met |
+| First-stage gain (project) | at least 46 dB | 48.8 dB at ff_hot to 60.2 dB at tt | met |
+| Output drift over the tone window (project) | +-5 mV | -1.85 to 1.86 mV | met |
+| Servo step settling (project) | at most 0.5 us | 0.175 us (ff_hot) to 0.43 us (ss_cold) | met |
+| Servo baseband noise (project) | at most 0.3 uVrms | 10.36 to 12.15 uVrms | open |
+| Second-stage baseband noise (project) | at most 0.3 uVrms | 0.034 at tt, 0.061 at ss_cold, 0.047 at ss_hot, 0.150 at ff_hot | met |
+| Reset release (project) | at most 100 uV | 2.96 uV (ff_hot, +50 mV) to 93.2 uV (ff_hot, -50 mV) | met |
+| Servo polarity (project) | at least 0 1/s | 1.01 (ss_cold) to 2.66 1/s (ff_hot) | met |
 | Own LU.b and wide-metal rules | 0 | 0 violations | met |
 
-Every open row, with its reason, is listed in `signoff/pending`, which every
-CI run prints. The residue of GP - GN after each chopping edge is 32 to 38
-mV at its peak and 387 to 948 mV ns in area, against 175 mV and 2697 mV ns
-in the first cut. The servo's Gm is 5.0 pS at ss_cold to 10.2 pS at
-ff_hot, which puts the high-pass corner at 0.20 to 0.41 Hz. The drawn cells
-pass DRC and LVS and their own rows are met at every corner: chop_in's
-on-resistance is at most 3.24 kohm, cap_array's Cin/Cfb is 40.17 dB on the
-extraction, and ota_pair's gm1 is at least 39.8 uS.
+The amplifier's noise is its in-band total, 10.5 to 12.2 uVrms over the
+corners, because every servo device still sits ahead of chop_srv and its
+1/f noise stays in the band. The chopped estimate alone is not the
+amplifier's noise. Every open row, with its
+reason, is listed in `signoff/pending`, which every CI run prints. The
+reset-release row still judges an amplifier that rails with the servo held
+off (R31 of the design review). The residue of GP - GN after each chopping edge is
+32.6 to 38.2 mV at its peak and 359 to 981 mV ns in area. On the chip's own
+bias the servo's Gm is 4.56 pS at ss_cold to 11.6 pS at ff_hot, which puts
+the high-pass corner at 0.18 to 0.46 Hz.
+
+The drawn cells pass DRC and LVS, and each is judged on figures that its
+extraction moves. The following table gives their rows at the four corners.
+
+| Cell | Row | Limit | Figure |
+|---|---|---|---|
+| chop_in | On-resistance at VCM | at most 5 kohm | 0.80 to 3.24 kohm |
+| chop_in | Edge feedthrough, OP less ON | +-0.3 fF | -0.093 to 0.093 fF |
+| chop_in | Edge feedthrough onto OP or ON | at most 5 fF | 1.41 to 3.41 fF |
+| chop_in | Plate load | at most 40 fF | 29.6 to 31.6 fF |
+| cap_array | Cin/Cfb as a gain | 40.07 to 40.27 dB | 40.12 to 40.15 dB |
+| cap_array | Cin match, GP less GN | +-0.3 % | -0.0005 % |
+| cap_array | Own load, GP less GN | +-3 fF | 0.65 fF |
+| ota_pair | gm1 at 2 uA tails | 24.8 to 80 uS | 39.9 to 49.8 uS |
+| ota_pair | Gate load on GP or GN | at most 1150 fF | 972 to 1044 fF |
+| ota_pair | Gate load, GP less GN | +-1 fF | -0.19 fF |
 
 ## 3 Use
 
@@ -92,16 +112,14 @@ The make targets are given in the following table.
 | `make gmid` | Writes the gm/ID tables to `build/gmid/`. |
 | `make netlists` | Types out `analog/cap_array.sp` from its script in `scripts/`. |
 
-The run of `.ci/run` on a clean clone of commit cdeb204 on 2026-12-26,
-with an empty HOME, took 29.7 minutes and 207 CPU-minutes (user plus sys)
-on 8 cores, against the 30 minutes and 200 CPU-minutes aimed at, and the
-same run of 2b8b416, whose later changes are text alone, took 32.8 minutes
-and 228 CPU-minutes on the same machine. Its
-figures are those of the results table. The hand-written servo cut the
-tone runs by about a third, and the stepped CLK edges and the 40 ms noise
-operating point took most of that back. Earlier clean-clone runs took 49.7
-minutes and 312 CPU-minutes (6e953a5) and 32.6 minutes and 224
-CPU-minutes (cc26575).
+The run of `.ci/run` on a clean clone of commit 4b08b4d on 2026-12-26,
+with an empty HOME, took 26.8 minutes and 186.4 CPU-minutes (user plus
+sys) on 8 cores, against the 30 minutes and 200 CPU-minutes aimed at. Its
+figures are those of the results table. The noise testbench takes one
+operating-point transient for all its figures, which saved about 20
+CPU-minutes. Earlier clean-clone runs took 29.7 minutes and 207
+CPU-minutes (cdeb204), 32.8 minutes and 228 CPU-minutes (2b8b416), and
+49.7 minutes and 312 CPU-minutes (6e953a5).
 
 ## 4 Tools
 
@@ -120,7 +138,7 @@ The folders are given in the following table.
 | `analog/` | One subcircuit a cell; `ota.sp` and `ccia.sp` hold instances only |
 | `bench/` | ngspice testbenches and their shared presets |
 | `measure/` | Waveform measurements used by the testbenches, with tests in `tests/` |
-| `layout/` | The drawing script of the core, its PCell helper, the own rules check and the picture script |
+| `layout/` | The drawing script of the core, its PCell helper, the own rules check, the centroid reader and the picture script |
 | `gmid/` | gm/ID sweep of sg13_lv MOS at each corner |
 | `scripts/` | Generator of the capacitor array's netlist |
 | `signoff/` | Sign-off configurations, the locked limits, and the pending list |
