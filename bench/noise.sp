@@ -75,12 +75,11 @@ rdsl_n DSN GN 100g noisy=0
 * Analyses
 * ------------------------------------------------------------------------------
 * The operating point comes from a 40 ms transient, because Newton fails on
-* the static amplifier even without the servo. Taken from ngspice's default
-* 10 us fallback, the servo's pA sinks still carry about 20 nA, and their
-* noise swamps the rest, and after 20 ms the servo had not yet walked the
-* output back inside the 20 mV guard at tt. A 10 us step stopped with
-* "timestep too small" within the first millisecond at ss_hot, so the step
-* is 5 us.
+* the static amplifier even without the servo. After ngspice's default 10 us
+* fallback the servo's pA sinks still carry about 20 nA, whose noise swamps
+* the rest, and after 20 ms the servo had not yet walked the output back
+* inside the 20 mV guard at tt. A 10 us step stopped with "timestep too
+* small" within the first millisecond at ss_hot, so the step is 5 us.
 *
 * ngspice repeats the transient before every analysis, so every figure comes
 * from one noise run that writes each device's density at every point. The
