@@ -146,11 +146,13 @@ testbenches printed.
 
 The ripple was run over 24 mismatch samples at ff_hot, where gm1/Cc is
 largest, by ``signoff sim crossings/ccia.toml mismatch --corner ff_hot
---samples 24`` at commit b28f406 on 2026-12-25, with the servo's output
-buffers in place. It reads 5.14 mVpp on average and 13.05 mVpp as
-abs(mean) + 3 sigma, against 50 mVpp. That run's offset spread (sigma
-about 1 mV) is the servo buffers' offset, as at tt, and is listed under the
-offset row.
+--samples 24`` at commit c2cb037 on 2026-12-26, with every sample started
+from reset. All 24 samples ran to their end. The ripple reads 5.85 mVpp on
+average and 17.6 mVpp as abs(mean) + 3 sigma, against 50 mVpp. The offset
+reads -28.8 to 16.9 uV, 41.1 uV as abs(mean) + 3 sigma, against 3.2 uV at
+tt. The offset row is judged at tt alone, and the spread at ff_hot follows
+stage 2's offset through the lower first-stage gain there (48.8 dB against
+60.2 dB at tt).
 
 4. Open cases
 =============
