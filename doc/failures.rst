@@ -195,7 +195,7 @@ the fix are given, and the fix is in the netlists.
 
 The rows below were met while the first stage, the summing-node bias, the
 servo and the drawn core were reworked. Figures name the ``signoff sim``
-run (bench and corner) that showed them, all of 2026-12-25.
+run (bench and corner) that showed them, of 2026-12-25 and 2026-12-26.
 
 .. list-table::
    :header-rows: 1

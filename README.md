@@ -4,7 +4,7 @@ lieu-chop is a chopper-stabilized, capacitively coupled biopotential amplifier
 (CCIA) for ECG and EEG electrodes, on IHP SG13G2 from one 1.2 V supply. Its
 gain of 100 (40 dB) is set by Cin/Cfb. The input chopper moves the electrode
 signal to 100 kHz ahead of the input capacitors, the demodulator sits between
-the two OTA stages, and a Gm-C DC servo cancels up to +-60 mV of electrode
+the two OTA stages, and a Gm-C DC servo cancels +-50 mV of electrode
 offset through its own chopper and capacitors. The netlists are SPICE on the
 kit's sg13_lv MOS, cap_cmim and rhigh, sized from gm/ID tables that the
 project sweeps in ngspice at each corner. They are hand-written, except
