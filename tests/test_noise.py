@@ -36,7 +36,7 @@ def bend(frequency, corner=15.0):
     return frequency / np.hypot(frequency, corner)
 
 
-def run_vectors(gain=100.0, stage2_gain=0.25, servo_core=False):
+def run_vectors(gain=100.0, stage2_gain=0.25, servo_core=False, probe_scale=1.0):
     """Densities of a run, each given at the input and taken to the output by the gain."""
     flat = np.ones_like(FREQUENCY)
     closed_loop = gain * bend(FREQUENCY)
@@ -57,7 +57,7 @@ def run_vectors(gain=100.0, stage2_gain=0.25, servo_core=False):
 
     # stage 2: 300 uVrms over the band at its own input, white; probe of 1 ohm at 27 C
     devices[STAGE2] = 300e-6 / math.sqrt(999) * stage2_loop
-    devices["rx2"] = math.sqrt(4 * 1.380649e-23 * 300.15) * stage2_loop
+    devices["rx2"] = probe_scale * math.sqrt(4 * 1.380649e-23 * 300.15) * stage2_loop
 
     total = sum(value ** 2 for value in devices.values())
     vectors = {"inoise_spectrum": np.sqrt(total) / closed_loop, "onoise_spectrum": np.sqrt(total)}
@@ -149,6 +149,15 @@ def test_command_prints_every_figure(tmp_path, capsys):
     assert "stage2_uvrms = 0.7500" in printed
     total = math.sqrt(amplifier ** 2 + servo ** 2 + 0.75 ** 2)
     assert f"total_uvrms = {total:.4f}" in printed
+
+
+def test_probe_is_left_out_of_the_floor(tmp_path, capsys):
+    # a probe as loud as the pair at the chopping frequency
+    write_raw(tmp_path / "noise.raw", FREQUENCY, run_vectors(probe_scale=1e11))
+    assert noise.main(["noise", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    assert f"vn_uvrms = {19.2e-9 * DEMODULATION * math.sqrt(999) * 1e6:.4f}" in printed
+    assert "stage2_uvrms = 0.7500" in printed
 
 
 def test_servo_core_is_chopped():
