@@ -407,8 +407,9 @@ that cover it. Figures are kept in the README's results table and in
      - serious
      - A row once met is mended, not listed. ``cmloop`` holds the servo in
        reset through the first 3 ms of its operating-point transient and
-       closes Cfb with 1 Gohm, and ``noise`` takes one 5 us-step
-       transient.
+       closes Cfb with 1 Gohm, and ``noise`` takes every figure from one
+       noise run after a 5 us-step transient that starts from typical
+       levels.
      - The ``cm_phase_margin``, ``noise``, ``offset`` and ``ripple`` rows
        at every run.
    * - R33

@@ -806,5 +806,20 @@ run (bench and corner) that showed them, of 2026-12-25 and 2026-12-26.
        not help.
      - The transient starts from the typical levels of ``loop``'s
        ``.nodeset`` lines instead of from zero. With the 5 us step it runs
-       at every corner (``signoff sim`` of ``noise`` at the four corners),
-       and the figures move by at most 0.6 %.
+       at every corner (``signoff sim`` of ``noise`` at the four corners).
+       At tt, ss_hot and ff_hot, where the run from zero had also ended,
+       every figure reads the same to four digits as in that run (the
+       servo figure 10.7182 against 10.7186 uVrms at tt).
+   * - servo, noise
+     - ``servo_noise`` and ``noise_total`` still miss at every corner
+       (``.ci/run`` of 1da0445). The device densities of that run's noise
+       file, integrated from 1 Hz to 1 kHz at the input, put 62 % of the
+       servo's power at ff_hot and 74 % at ss_cold in the four 0.5u/1u load
+       mirror devices of the two buffers (xbm, xbo), 7.6 to 7.8 % in the
+       integrator's input pair and, at ff_hot, 9.6 % in the integrating
+       nodes' pA sinks. Every one of them sits ahead of chop_srv. These are
+       noise densities, not node waveforms, and no node was saved for this
+       reading.
+     - Open. The servo's rework moves chop_srv ahead of the buffers and
+       chops the integrator; the three recorded attempts at resizing are
+       the rows above.

@@ -2,15 +2,8 @@
 # ==============================================================================
 # noise.py  input-noise figures from the noise testbench
 # ==============================================================================
-"""Prints vn_uvrms, vn_source_uvrms, servo_uvrms, stage2_uvrms and total_uvrms.
+"""Input-noise figures of the noise testbench, from its noise.raw.
 
-The chopped figures take the white floor near the chopping frequency, less
-the servo's part of it, multiplied by the square-wave demodulation factor and
-integrated from 1 Hz to 1 kHz. The servo and stage-2 figures are the baseband
-noise of those blocks, which chopping leaves in place, from 1 Hz to 1 kHz.
-Stage 2's noise is taken at its own input and divided by the first stage's
-gain at 1 kHz. The total is the root sum of squares of the chopped figure and
-the two baseband figures.
 Usage: python3 -m measure.noise [FOLDER]  (default $SIGNOFF_DIR)
 """
 

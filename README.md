@@ -118,8 +118,9 @@ sys) on 8 cores, and the same run of 1da0445, whose later changes are text
 alone, took 29.3 minutes and 204.8 CPU-minutes with the same figures,
 against the 30 minutes and 200 CPU-minutes aimed at. Both give the figures
 of the results table. The tone runs take 72 CPU-minutes and the 24
-mismatch samples 63. The noise testbench takes one operating-point
-transient for all its figures, which saved about 20 CPU-minutes. Earlier
+mismatch samples 63. The noise testbench takes every figure from one noise
+run, so it runs its operating-point transient twice instead of seven
+times, which saved about 20 CPU-minutes. Earlier
 clean-clone runs took 29.7 minutes and 207 CPU-minutes (cdeb204), 32.8
 minutes and 228 CPU-minutes (2b8b416), and 49.7 minutes and 312
 CPU-minutes (6e953a5).
