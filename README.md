@@ -117,7 +117,7 @@ with an empty HOME, took 26.8 minutes and 186.4 CPU-minutes (user plus
 sys) on 8 cores, and the same run of 1da0445, whose later changes are text
 alone, took 29.3 minutes and 204.8 CPU-minutes, and that of 110a188 took
 27.7 minutes and 193.3 CPU-minutes, each with the same figures, against
-the 30 minutes and 200 CPU-minutes aimed at. Both give the figures
+the 30 minutes and 200 CPU-minutes aimed at. All three give the figures
 of the results table. The tone runs take 72 CPU-minutes and the 24
 mismatch samples 63. The noise testbench takes every figure from one noise
 run, so it runs its operating-point transient twice instead of seven
