@@ -163,6 +163,7 @@ The following cases miss a row at the crossings, and each is listed in
 - The servo's baseband share is 10.3 to 12.2 uVrms at every crossing, as
   at the locked corners, so the in-band total misses 2 uVrms there too.
   The servo's rework is listed as ``design:servo_rework``.
+- THD fails at ff_hot_low, at -50 and +50 mV of electrode offset.
 - ``loop`` printed a phase margin of 449.16 deg at ss_bcs before its
   margin was taken within -180 to 180 deg, as section 2 of the design
   failures records. The table gives the mended figure.

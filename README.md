@@ -52,7 +52,7 @@ real-number model, which is not built yet.
 | Gain at +-50 mV, typical (function_typical) | 39 to 41 dB | 39.85 dB at -50 and +50 mV | met |
 | Gain at +-50 mV, every corner (function_corners) | 39 to 41 dB | 39.64 dB (ss_cold) to 39.87 dB (ff_hot) | met |
 | Gain (gain) | 39.5 to 40.5 dB | 39.64 dB (ss_cold) to 39.87 dB (ff_hot) | met |
-| THD at +-50 mV | at most -60 dB | -72.6 and -80.7 dB at tt, -65.6 and -67.8 at ss_cold, -66.4 and -68.2 at ss_hot, -62.5 and -63.0 at ff_hot | met |
+| THD at +-50 mV | at most -60 dB | -72.6 and -80.7 dB at tt, -65.6 and -67.8 at ss_cold, -66.4 and -68.2 at ss_hot, -62.5 and -63.0 at ff_hot | met at the four locked corners; fails at fast devices, 1.08 V and 70 C (listed) |
 | Power at +-50 mV, tt | at most 30 uW | 13.11 uW | met |
 | Noise, 1 Hz to 1 kHz, chopped estimate (noise) | at most 2 uVrms | 1.49 at tt, 1.84 at ss_cold, 1.86 at ss_hot, 1.29 at ff_hot | met |
 | In-band noise total, estimate with the baseband terms (project) | at most 2 uVrms | 10.82 at tt, 10.53 at ss_cold, 11.98 at ss_hot, 12.22 at ff_hot | open |
