@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tone test unit signoff layout images crossings gmid netlists clean
+.PHONY: all tone test unit signoff layout images crossings crossings-tone gmid netlists clean
 
 # ------------------------------------------------------------------------------
 # Main bench at typical
@@ -67,6 +67,16 @@ crossings: layout
 	done; \
 	$(SIGNOFF) sim crossings/ccia.toml mismatch --corner ff_hot --samples 24 $(CROSSING_FLAGS) > build/crossings/mismatch.ff_hot.log 2>&1; \
 	grep -v -e '^row' -e '^Not a sign-off' build/crossings/mismatch.ff_hot.log
+
+TONE_CORNERS := ss_cold_high ff_hot_low ss_bcs ff_wcs tt_cold_low tt_cold_high \
+                tt_hot_low tt_hot_high ss_hot_high ff_cold_low ff_cold_high
+
+crossings-tone: layout
+	@mkdir -p build/crossings; \
+	for corner in $(TONE_CORNERS); do \
+	  $(SIGNOFF) sim crossings/ccia.toml tone --corner $$corner $(CROSSING_FLAGS) > build/crossings/tone.$$corner.log 2>&1; \
+	  grep -v -e '^Not a sign-off' build/crossings/tone.$$corner.log; \
+	done
 
 # ------------------------------------------------------------------------------
 # Generated inputs

@@ -12,8 +12,8 @@
 * operating point at ss_cold fell back to a transient that lost every
 * other preset, and at the 0.473 V level the summing nodes crept towards
 * VG through the window at ff_hot, where the pseudo-resistors are lowest,
-* so the level follows the supply there. Other levels are the typical
-* operating point.
+* so the level follows the supply there. Each crossing sets vg_level to its
+* own VG. Other levels are the typical operating point.
 .param vg_level  = {vdd > 1.26 ? 0.540 : 0.474}
 .param x_level   = 0.524
 .param vx_level  = 0.39
