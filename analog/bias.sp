@@ -49,10 +49,11 @@ xsu   PB   SU  NB   VSS sg13_lv_nmos w=1u    l=1u  ng=1 as=0.34p ad=0.34p ps=2.6
 * VG level
 * ------------------------------------------------------------------------------
 
-* VG follows the X1 level, which is the stage-2 driver string's Vgs at 250 nA,
-* because the first-stage window between the pair sources is narrowest at
-* ff_hot. A wider copy of that string sits 40 to 80 mV below the level, which
-* centres X1 between the NMOS cascodes and the PMOS pair at every corner.
+* VG follows the X1 level, which is the gate level of a stage-2 driver string
+* at 250 nA, because the first-stage window between the pair sources is
+* narrowest at ff_hot. A string of two long devices sits 36 to 48 mV below
+* that level at every corner, which keeps X1 between the NMOS cascodes and the
+* PMOS pair.
 * gm/ID 9 at L 10u (tt, 0.7 uA/um), 250 nA
 xp3  VG  PB  VDD VDD sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xga  VG  VG  VGM VSS sg13_lv_nmos w=0.35u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -58,8 +58,9 @@ xcnn    GN    X1N   cap_cmim w=5.5u l=5.5u
 * One PB unit into one string gives the stage-2 gate level for 250 nA a string,
 * which is 1.5 uA for the six strings of each side.
 xrp     VREF  PB    VDD  VDD  sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xra     VREF  VREF  RM   VSS  sg13_lv_nmos w=0.3u l=10u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xrb     RM    VREF  VSS  VSS  sg13_lv_nmos w=0.3u l=10u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+xra     VREF  VREF  RMA  VSS  sg13_lv_nmos w=1.2u  l=0.18u ng=1 as=0.41p ad=0.41p ps=3.08u pd=3.08u
+xrb     RMA   VREF  RMB  VSS  sg13_lv_nmos w=0.4u  l=10u   ng=1 as=0.14p ad=0.14p ps=1.48u pd=1.48u
+xrc     RMB   VREF  VSS  VSS  sg13_lv_nmos w=0.4u  l=10u   ng=1 as=0.14p ad=0.14p ps=1.48u pd=1.48u
 
 * ------------------------------------------------------------------------------
 * CMFB of X1P/X1N

@@ -8,15 +8,21 @@
 * Drivers
 * ------------------------------------------------------------------------------
 
-* Six strings of two 0.3u/10u devices a side, 250 nA a string, matched to the
-* replica in ota_stage1. Vgs about 0.5 V at tt keeps X1 between the pair sources.
-* gm/ID about 9 at L 10u (tt, between the 5 and 10 rows for a two-device
-* string at 0.83 uA/um), 1.5 uA a side
-xdpa    OUTN  X2P   mp   VSS  sg13_lv_nmos w=0.3u l=10u ng=1 m=6 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xdpb    mp    X2P   VSS  VSS  sg13_lv_nmos w=0.3u l=10u ng=1 m=6 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+* Six strings a side, 250 nA a string, matched to the replica in ota_stage1,
+* so that X1 sits at the string's gate level. Each string is a short top
+* device over two long ones in triode. The top device's threshold holds the
+* string in saturation down to about 0.35 V at ff, 1.08 V, 70 C, where a
+* string of two long devices left saturation at 0.44 V and halved the stage's
+* gain over the output swing.
+* top: gm/ID 28 at L 0.18u (tt, 0.21 uA/um, beyond the 25 row)
+* bottom: two 0.4u/10u in series, 48 um2 a side for the 1/f noise
+xdpa    OUTN  X2P   mpa  VSS  sg13_lv_nmos w=1.2u  l=0.18u ng=1 m=6 as=0.41p ad=0.41p ps=3.08u pd=3.08u
+xdpb    mpa   X2P   mpb  VSS  sg13_lv_nmos w=0.4u  l=10u   ng=1 m=6 as=0.14p ad=0.14p ps=1.48u pd=1.48u
+xdpc    mpb   X2P   VSS  VSS  sg13_lv_nmos w=0.4u  l=10u   ng=1 m=6 as=0.14p ad=0.14p ps=1.48u pd=1.48u
 
-xdna    OUTP  X2N   mn   VSS  sg13_lv_nmos w=0.3u l=10u ng=1 m=6 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xdnb    mn    X2N   VSS  VSS  sg13_lv_nmos w=0.3u l=10u ng=1 m=6 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+xdna    OUTP  X2N   mna  VSS  sg13_lv_nmos w=1.2u  l=0.18u ng=1 m=6 as=0.41p ad=0.41p ps=3.08u pd=3.08u
+xdnb    mna   X2N   mnb  VSS  sg13_lv_nmos w=0.4u  l=10u   ng=1 m=6 as=0.14p ad=0.14p ps=1.48u pd=1.48u
+xdnc    mnb   X2N   VSS  VSS  sg13_lv_nmos w=0.4u  l=10u   ng=1 m=6 as=0.14p ad=0.14p ps=1.48u pd=1.48u
 
 * ------------------------------------------------------------------------------
 * Loads

@@ -58,6 +58,7 @@ cl_n  OUTN 0 2p
 .nodeset v(SP)=0.79 v(SN)=0.21 v(DNP)=0.34 v(DNN)=0.34 v(X1P)=0.52 v(X1N)=0.52
 .nodeset v(OUTP)={vdd/2} v(OUTN)={vdd/2} v(CMC)={vdd-0.43}
 .nodeset v(xpseudo.vpr)=0.2 v(xstage1.vcn)=0.58
+.nodeset v(xstage1.rma)=0.16 v(xstage1.rmb)=0.06
 
 * ------------------------------------------------------------------------------
 * Loop break at GP and GN
@@ -80,13 +81,17 @@ set num_threads=1
 * transient, leaves the summing nodes far from their level, because the
 * pseudo-resistors hold them with a time constant of milliseconds. A gmin of
 * 1 fS, far below the pseudo-resistors' 2 nS, converges at most corners. When
-* the summing nodes still come out more than 20 mV from VG, the operating
-* point is taken again from a 20 ms transient, which is slow but settles.
+* the summing nodes still come out more than 20 mV from VG, or the outputs
+* more than 20 mV from their levels, the operating point is taken again from a
+* 20 ms transient, which is slow but settles. At ss_bcs Newton fails and
+* ngspice's own short transient left the output common mode 20 mV low.
 option gmin=1e-15
 op
 let vgerr = abs((v(GPA) + v(GNA))/2 - v(VG))
-if vgerr gt 0.02
-  echo "info: summing nodes $&vgerr V from VG after Newton, operating point taken from a 20 ms transient"
+let vocm  = (v(OUTP) + v(OUTN))/2 - v(VCM)
+let vodm  = v(OUTP) - v(OUTN)
+if (vgerr gt 0.02) or (abs(vocm) gt 0.02) or (abs(vodm) gt 0.02)
+  echo "info: summing nodes $&vgerr V from VG, outputs $&vocm and $&vodm V after Newton, operating point taken from a 20 ms transient"
   optran 0 0 0 1u 20m 0
   op
 end

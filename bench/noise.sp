@@ -70,6 +70,7 @@ rdsl_n DSN GN 100g noisy=0
 .nodeset v(SP)=0.79 v(SN)=0.21 v(DNP)=0.34 v(DNN)=0.34 v(X1P)=0.52 v(X1N)=0.52
 .nodeset v(OUTP)={vdd/2} v(OUTN)={vdd/2} v(CMC)={vdd-0.43}
 .nodeset v(xpseudo.vpr)=0.2 v(xstage1.vcn)=0.58
+.nodeset v(xstage1.rma)=0.16 v(xstage1.rmb)=0.06
 
 * ------------------------------------------------------------------------------
 * Analyses

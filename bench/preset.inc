@@ -15,7 +15,7 @@
 * so the level follows the supply there. Each crossing sets vg_level to its
 * own VG. Other levels are the typical operating point.
 .param vg_level  = {vdd > 1.26 ? 0.540 : 0.474}
-.param x_level   = 0.524
+.param x_level   = 0.515
 .param vx_level  = 0.39
 .param cmc_level = {vdd-0.435}
 .param kservo    = 10.2

@@ -26,9 +26,10 @@ CORNERS = {
     "ss_cold": ("ss", 1.08, 0),
     "ss_hot":  ("ss", 1.08, 70),
     "ff_hot":  ("ff", 1.32, 70),
+    "ff_hot_low": ("ff", 1.08, 70),
 }
 DEVICES = ("nmos", "pmos")
-LENGTHS_UM = (0.5, 1, 2, 5, 10)
+LENGTHS_UM = (0.18, 0.5, 1, 2, 5, 10)
 WIDTH_UM = 10
 FINGERS = 2
 VDS = 0.3
@@ -118,7 +119,7 @@ def main(corners):
         for target in GM_ID_POINTS:
             point = at_gm_id(result, target)
             if point:
-                lines.append(f"{corner:8s} {device} {length_um:5g} {target:3d} {point['vgs']:.3f} "
+                lines.append(f"{corner:10s} {device} {length_um:5g} {target:3d} {point['vgs']:.3f} "
                              f"{point['id_w'] * 1e6:.4g} {point['gm_gds']:.1f}")
     (BUILD / "summary.txt").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
