@@ -9,11 +9,9 @@
 * ------------------------------------------------------------------------------
 
 * Six strings a side, 250 nA a string, matched to the replica in ota_stage1,
-* so that X1 sits at the string's gate level. Each string is a short top
-* device over two long ones in triode. The top device's threshold holds the
-* string in saturation down to about 0.35 V at ff, 1.08 V, 70 C, where a
-* string of two long devices left saturation at 0.44 V and halved the stage's
-* gain over the output swing.
+* so that X1 sits at the string's gate level. The short top device saturates
+* down to about 0.35 V at ff, 1.08 V, 70 C, below the output swing, and the
+* two long devices under it run in triode.
 * top: gm/ID 28 at L 0.18u (tt, 0.21 uA/um, beyond the 25 row)
 * bottom: two 0.4u/10u in series, 48 um2 a side for the 1/f noise
 xdpa    OUTN  X2P   mpa  VSS  sg13_lv_nmos w=1.2u  l=0.18u ng=1 m=6 as=0.41p ad=0.41p ps=3.08u pd=3.08u

@@ -434,3 +434,25 @@ that cover it. Figures are kept in the README's results table and in
        of cap_array).
      - ``tests/test_rules.py`` and the rows of the three analog
        configurations.
+
+5. Crossings
+============
+
+The crossing runs of ``tone`` gave the case in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R35
+     - At fast devices, 1.08 V and 70 C, the stage-2 driver strings left
+       saturation inside the output swing, and THD missed -60 dB at either
+       offset sign.
+     - serious
+     - A short top device in each driver string and its replica.
+     - The ``thd`` row of the crossings configuration.

@@ -823,3 +823,66 @@ run (bench and corner) that showed them, of 2026-12-25 and 2026-12-26.
      - Open. The servo's rework moves chop_srv ahead of the buffers and
        chops the integrator; the three recorded attempts at resizing are
        the rows above.
+
+3. Failures at the crossings
+============================
+
+The rows below were met when ``tone`` was run at the crossings of 1.08 to
+1.32 V and 0 to 70 C. Figures name the ``signoff sim`` run (bench and
+corner) that showed them, of 2026-12-26.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 42 42
+
+   * - Block
+     - Failure and cause
+     - Fix
+   * - ota_stage2
+     - THD read -52.7 and -52.4 dB at ff_hot_low at -50 and +50 mV, with
+       GP and GN preset at that crossing's VG of 0.5346 V, and -58.8 and
+       -58.4 dB at tt_hot_low. The saved nodes of the ff_hot_low runs over
+       0.2 to 1.2 ms showed X2P - X2N carrying 8.6 mV at 1 kHz with 0.84 mV
+       of third and 0.81 mV of second harmonic, and the demodulated GP - GN
+       4.7 uV of third harmonic. The servo had not settled from its preset
+       at this crossing, so the outputs sat 38 mV apart and OUTP swung
+       down to 0.385 V. The drivers' gate sits at 0.59 V there and their
+       long channels have a threshold of 0.13 V, so a string of two
+       0.3u/10u devices left saturation at 0.44 V. A DC sweep of stage 2
+       alone put its gain at 47 at the output common mode and at 13 at
+       0.415 V.
+     - Each string is a 1.2u/0.18u device over two 0.4u/10u devices in
+       triode, and the replica in ota_stage1 is the same string. The short
+       device's threshold of 0.35 to 0.47 V holds the string in saturation
+       to about 0.35 V, and X1 moves by -20 to +15 mV. tone reads -62.4
+       and -62.6 dB at ff_hot_low and -60.6 and -60.9 dB at tt_hot_low, and
+       the third harmonic at ff_hot_low fell from -56.5 to -69.8 dB at
+       -50 mV. Two first attempts kept a 0.13u top device. Over two
+       0.35u/10u devices it raised X1 by up to 50 mV and took
+       ``stage1_gain_db`` at ff_wcs from 52.7 to 46.6 dB. As 0.4u/0.13u it
+       tripled stage 2's offset spread at tt in a 40-sample DC sweep.
+   * - tone
+     - The remaining distortion at 70 C is a second harmonic of -61 to
+       -64 dB whose phase follows the sign of the electrode offset, with an
+       output drift of about 2 mV over the window. It reads the same at
+       1.32 V, where the outputs stay far from the drivers' knee
+       (tt_hot_high -62.1 and -63.7 dB before the mend, ff_hot -63.5 and
+       -64.6 dB after).
+     - Open. It is not the second stage's. At tt_hot_low the THD row holds
+       by 0.6 dB.
+   * - loop
+     - At ss_bcs Newton fails, and ngspice's own short transient left the
+       output common mode 20.1 mV low with the mended stage 2 (15.1 mV
+       before), past the 20 mV guard, so ``loop`` printed no figure. The
+       Cs capacitors of the CMFB still carried 4 nA at the end of that
+       transient.
+     - ``loop`` takes its operating point again from its 20 ms transient
+       when the outputs, and not only the summing nodes, come out more than
+       20 mV off. The output common mode then reads -3.2 mV at ss_bcs.
+       The bench took 172 s of CPU at ff_hot before the mend and 180 s
+       after, against a 3 minute time-out, which is now 6 minutes.
+   * - tone at the crossings
+     - With 14 runs sharing 8 cores, ``tone`` did not finish within its
+       25 minute time-out at ff_wcs, ss_cold_high and tt_cold_low, and at
+       ss_bcs at +50 mV.
+     - The crossings configuration gives ``tone`` 60 minutes.

@@ -109,6 +109,7 @@ The make targets are given in the following table.
 | `make layout` | Draws chop_in, cap_array and ota_pair into `build/gds/` with `layout/draw.py`. |
 | `make images` | Writes the PNG pictures of the drawn cells in `doc/`. |
 | `make crossings` | Runs each block's shortest testbench at the crossing corners of `crossings/ccia.toml`, outside CI. The figures are in `doc/crossings.rst`. |
+| `make crossings-tone` | Runs the tone testbench at eleven crossings of process, supply, temperature and passives, outside CI. The figures are in `doc/crossings.rst`. |
 | `make gmid` | Writes the gm/ID tables to `build/gmid/`. |
 | `make netlists` | Types out `analog/cap_array.sp` from its script in `scripts/`. |
 
