@@ -827,7 +827,7 @@ run (bench and corner) that showed them, of 2026-12-25 and 2026-12-26.
 3. Failures at the crossings
 ============================
 
-The rows below were met when ``tone`` was run at the crossings of 1.08 to
+The rows below were found when ``tone`` was run at the crossings of 1.08 to
 1.32 V and 0 to 70 C. Figures name the ``signoff sim`` run (bench and
 corner) that showed them, of 2026-12-26.
 
@@ -881,6 +881,21 @@ corner) that showed them, of 2026-12-26.
        20 mV off. The output common mode then reads -3.2 mV at ss_bcs.
        The bench took 172 s of CPU at ff_hot before the mend and 180 s
        after, against a 3 minute time-out, which is now 6 minutes.
+   * - tone
+     - THD reads -47.95 and -48.16 dB at ff_wcs, and the output drifts by
+       -10.5 and 10.4 mV over the window. The run before the stage-2 mend
+       read -48.04 and -48.27 dB and the same drift. The harmonics fall as
+       1/k (-48.9, -55.3, -59.6 and -63.0 dB for the second to fifth at
+       -50 mV), as from an output that still settles through the window
+       after the linear drift is fitted out, so the preset is not the
+       settled state there.
+     - Open, listed as ``design:thd_ff_wcs``.
+   * - mismatch
+     - Sample 6 of the 24 at ff_hot stopped with "timestep too small" at
+       2.508 us, at the first CLK edge, with the mended stage 2. Before
+       the mend all 24 ran. The 24 samples at tt all run with the mend.
+     - Open, listed as ``design:mismatch_ff_hot_stop``. It is the NaN
+       restart of the stepped-edge row of section 2.
    * - tone at the crossings
      - With 14 runs sharing 8 cores, ``tone`` did not finish within its
        25 minute time-out at ff_wcs, ss_cold_high and tt_cold_low, and at

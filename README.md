@@ -25,12 +25,14 @@ project sweeps in ngspice at each corner. They are hand-written, except
 
 The first stage is a current-reuse pair whose NMOS half drains into
 cascodes, with capacitors across the PMOS pair's gate-drain capacitance, so
-its gain holds at least 48 dB at every corner. The summing nodes are biased
-through PMOS pseudo-resistors of 0.11 to 0.47 Gohm, whose gate drive comes
-from a replica. While HOLD is high, chop_in shorts the Cin plates and holds
-them at VCM, so the release of hold steps no common mode onto the summing
-nodes. The servo divides the currents of a degenerated nA pair by 2048 in
-an 8:1 mirror and a three-section MOS ladder, integrates them on five 8 pF
+its gain holds at least 51 dB at every corner. Each second-stage driver
+string is a short device in saturation over two long ones in triode, so
+the stage's gain holds over the whole output swing at 1.08 V. The summing
+nodes are biased through PMOS pseudo-resistors of 0.11 to 0.47 Gohm, whose
+gate drive comes from a replica. While HOLD is high, chop_in shorts the Cin
+plates and holds them at VCM, so the release of hold steps no common mode
+onto the summing nodes. The servo divides the currents of a degenerated nA
+pair by 2048 in an 8:1 mirror and a three-section MOS ladder, integrates them on five 8 pF
 units a side, and drives SOP and SON through one class-AB unity-gain buffer a side,
 80 MOS in all. chop_srv switches on copies of chop_in's phase gates, within
 0.09 ns of chop_in's edges, through a path whose time constant matches the
@@ -40,35 +42,37 @@ plates to VCM, so the buffers' offsets do not reach the summing nodes.
 ## 2 Results
 
 The table below gives each row of the specification and of the project.
-The figures come from the `.ci/run` of commit 4b08b4d on a clean clone on
+The figures come from the `.ci/run` of commit bfc09c0 on a clean clone on
 2026-12-26, whose `signoff run signoff/ccia.toml` ended SIGNOFF OPEN and
 whose three cell configurations ended SIGNOFF PASS. chop_in, cap_array and
 ota_pair are simulated from their C-only extraction, and every other cell
-from its schematic with estimated wire loads. No figure comes from the
-real-number model, which is not built yet.
+from its schematic with estimated wire loads. The THD row's figures at the
+crossings come from `make crossings-tone` at commit 11c547e on 2026-12-26,
+whose netlists are those of bfc09c0. No figure comes from the real-number
+model, which is not built yet.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
 | Gain at +-50 mV, typical (function_typical) | 39 to 41 dB | 39.85 dB at -50 and +50 mV | met |
-| Gain at +-50 mV, every corner (function_corners) | 39 to 41 dB | 39.64 dB (ss_cold) to 39.87 dB (ff_hot) | met |
-| Gain (gain) | 39.5 to 40.5 dB | 39.64 dB (ss_cold) to 39.87 dB (ff_hot) | met |
-| THD at +-50 mV | at most -60 dB | -72.6 and -80.7 dB at tt, -65.6 and -67.8 at ss_cold, -66.4 and -68.2 at ss_hot, -62.5 and -63.0 at ff_hot | met at the four locked corners; fails at fast devices, 1.08 V and 70 C (listed) |
-| Power at +-50 mV, tt | at most 30 uW | 13.11 uW | met |
-| Noise, 1 Hz to 1 kHz, chopped estimate (noise) | at most 2 uVrms | 1.49 at tt, 1.84 at ss_cold, 1.86 at ss_hot, 1.29 at ff_hot | met |
-| In-band noise total, estimate with the baseband terms (project) | at most 2 uVrms | 10.82 at tt, 10.53 at ss_cold, 11.98 at ss_hot, 12.22 at ff_hot | open |
-| Phase margin | at least 55 deg | 89.8 to 90.2 deg | met |
+| Gain at +-50 mV, every corner (function_corners) | 39 to 41 dB | 39.63 dB (ss_cold) to 39.88 dB (ff_hot) | met |
+| Gain (gain) | 39.5 to 40.5 dB | 39.63 dB (ss_cold) to 39.88 dB (ff_hot) | met |
+| THD at +-50 mV | at most -60 dB | -71.7 and -77.2 dB at tt, -63.6 and -66.8 at ss_cold, -67.9 and -71.5 at ss_hot, -62.7 and -63.0 at ff_hot; -60.6 (tt_hot_low) to -78.7 dB at ten crossings, -48.0 and -48.2 at ff_wcs | met at the four locked corners and at the ten other crossings that `make crossings-tone` runs; fails at ff_wcs (listed) |
+| Power at +-50 mV, tt | at most 30 uW | 13.19 uW | met |
+| Noise, 1 Hz to 1 kHz, chopped estimate (noise) | at most 2 uVrms | 1.46 at tt, 1.76 at ss_cold, 1.79 at ss_hot, 1.27 at ff_hot | met |
+| In-band noise total, estimate with the baseband terms (project) | at most 2 uVrms | 10.82 at tt, 10.51 at ss_cold, 11.97 at ss_hot, 12.22 at ff_hot | open |
+| Phase margin | at least 55 deg | 90.0 to 90.5 deg | met |
 | CM phase margin | at least 45 deg | 81.4 deg (ff_hot) to 83.6 deg (ss_hot) | met |
 | Start-up current | at least 10 nA | 206.8 nA at ss_cold to 628.6 nA at ff_hot | met |
 | Start-up time | at most 200 us | 40.8 us at ss_cold (1 us ramp) | met |
-| Offset, abs(mean) + 3 sigma, 24 samples | at most 50 uV | 3.21 uV (samples from -2.21 to 1.83 uV) | met |
-| Ripple, abs(mean) + 3 sigma, 24 samples | at most 50 mVpp | 6.69 mVpp (samples from 0.14 to 6.63 mVpp) | met |
-| First-stage gain (project) | at least 46 dB | 48.8 dB at ff_hot to 60.2 dB at tt | met |
-| Output drift over the tone window (project) | +-5 mV | -1.85 to 1.86 mV | met |
+| Offset, abs(mean) + 3 sigma, 24 samples | at most 50 uV | 2.61 uV (samples from -1.30 to 1.84 uV) | met |
+| Ripple, abs(mean) + 3 sigma, 24 samples | at most 50 mVpp | 5.30 mVpp (samples from 0.11 to 5.46 mVpp) | met |
+| First-stage gain (project) | at least 46 dB | 51.7 dB at ff_hot to 59.6 dB at tt | met |
+| Output drift over the tone window (project) | +-5 mV | -1.86 to 1.85 mV | met |
 | Servo step settling (project) | at most 0.5 us | 0.175 us (ff_hot) to 0.43 us (ss_cold) | met |
 | Servo baseband noise (project) | at most 0.3 uVrms | 10.36 to 12.15 uVrms | open |
-| Second-stage baseband noise (project) | at most 0.3 uVrms | 0.034 at tt, 0.061 at ss_cold, 0.047 at ss_hot, 0.150 at ff_hot | met |
-| Reset release (project) | at most 100 uV | 2.96 uV (ff_hot, +50 mV) to 93.2 uV (ff_hot, -50 mV) | met |
-| Servo polarity (project) | at least 0 1/s | 1.01 (ss_cold) to 2.66 1/s (ff_hot) | met |
+| Second-stage baseband noise (project) | at most 0.3 uVrms | 0.032 at tt, 0.055 at ss_cold, 0.045 at ss_hot, 0.096 at ff_hot | met |
+| Reset release (project) | at most 100 uV | 6.13 uV (ff_hot, +50 mV) to 89.3 uV (ff_hot, -50 mV) | met |
+| Servo polarity (project) | at least 0 1/s | 1.04 (ss_cold) to 2.69 1/s (ff_hot) | met |
 | Own LU.b and wide-metal rules | 0 | 0 violations | met |
 
 The amplifier's noise is its in-band total, 10.5 to 12.2 uVrms over the
@@ -78,7 +82,9 @@ amplifier's noise. Every open row, with its
 reason, is listed in `signoff/pending`, which every CI run prints. The
 reset-release row still judges an amplifier that rails with the servo held
 off (R31 of the design review). The residue of GP - GN after each chopping edge is
-32.6 to 38.2 mV at its peak and 359 to 981 mV ns in area. On the chip's own
+32.5 to 38.2 mV at its peak and 355 to 976 mV ns in area. The figures at
+the crossings, with the commit of each run, are in `doc/crossings.rst`.
+On the chip's own
 bias the servo's Gm is 4.56 pS at ss_cold to 11.6 pS at ff_hot, which puts
 the high-pass corner at 0.18 to 0.46 Hz.
 
@@ -113,19 +119,15 @@ The make targets are given in the following table.
 | `make gmid` | Writes the gm/ID tables to `build/gmid/`. |
 | `make netlists` | Types out `analog/cap_array.sp` from its script in `scripts/`. |
 
-The run of `.ci/run` on a clean clone of commit 4b08b4d on 2026-12-26,
-with an empty HOME, took 26.8 minutes and 186.4 CPU-minutes (user plus
-sys) on 8 cores, and the same run of 1da0445, whose later changes are text
-alone, took 29.3 minutes and 204.8 CPU-minutes, and that of 110a188 took
-27.7 minutes and 193.3 CPU-minutes, each with the same figures, against
-the 30 minutes and 200 CPU-minutes aimed at. All three give the figures
-of the results table. The tone runs take 72 CPU-minutes and the 24
-mismatch samples 63. The noise testbench takes every figure from one noise
-run, so it runs its operating-point transient twice instead of seven
-times, which saved about 20 CPU-minutes. Earlier
-clean-clone runs took 29.7 minutes and 207 CPU-minutes (cdeb204), 32.8
-minutes and 228 CPU-minutes (2b8b416), and 49.7 minutes and 312
-CPU-minutes (6e953a5).
+The run of `.ci/run` on a clean clone of commit bfc09c0 on 2026-12-26,
+with an empty HOME, gives the figures of the results table. It took 57.6
+minutes and 402 CPU-minutes (user plus sys) on 8 cores, against the 30
+minutes and 200 CPU-minutes aimed at, and each of the eight tone runs took
+about 16 minutes of it. The clean-clone runs before the second stage's
+driver strings were mended took 26.8 minutes and 186.4 CPU-minutes
+(4b08b4d), 29.3 minutes and 204.8 CPU-minutes (1da0445) and 27.7 minutes
+and 193.3 CPU-minutes (110a188). Whether the mend or the machine doubled
+the time has not been measured.
 
 ## 4 Tools
 
