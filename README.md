@@ -42,13 +42,13 @@ plates to VCM, so the buffers' offsets do not reach the summing nodes.
 ## 2 Results
 
 The table below gives each row of the specification and of the project.
-The figures come from the `.ci/run` of commit bfc09c0 on a clean clone on
-2026-12-26, whose `signoff run signoff/ccia.toml` ended SIGNOFF OPEN and
+The figures come from the `.ci/run` of commit ffaa03f on a clean clone on
+2026-12-27, whose `signoff run signoff/ccia.toml` ended SIGNOFF OPEN and
 whose three cell configurations ended SIGNOFF PASS. chop_in, cap_array and
 ota_pair are simulated from their C-only extraction, and every other cell
 from its schematic with estimated wire loads. The THD row's figures at the
 crossings come from `make crossings-tone` at commit 11c547e on 2026-12-26,
-whose netlists are those of bfc09c0. No figure comes from the real-number
+whose netlists are those of ffaa03f. No figure comes from the real-number
 model, which is not built yet.
 
 | Row | Limit | Figure | Status |
@@ -78,18 +78,18 @@ model, which is not built yet.
 The amplifier's noise is its in-band total, 10.5 to 12.2 uVrms over the
 corners, because every servo device still sits ahead of chop_srv and its
 1/f noise stays in the band. The chopped estimate alone is not the
-amplifier's noise. Every open row, with its
-reason, is listed in `signoff/pending`, which every CI run prints. The
-reset-release row still judges an amplifier that rails with the servo held
-off (R31 of the design review). The residue of GP - GN after each chopping edge is
-32.5 to 38.2 mV at its peak and 355 to 976 mV ns in area. The figures at
-the crossings, with the commit of each run, are in `doc/crossings.rst`.
-On the chip's own
-bias the servo's Gm is 4.56 pS at ss_cold to 11.6 pS at ff_hot, which puts
-the high-pass corner at 0.18 to 0.46 Hz.
+amplifier's noise. Every open row, with its reason, is listed in
+`signoff/pending`, which every CI run prints. The reset-release row still
+judges an amplifier that rails with the servo held off (R31 of the design
+review). In the same run the residue of GP - GN after each chopping edge
+is 32.5 to 38.2 mV at its peak and 355 to 976 mV ns in area, and on the
+chip's own bias the servo's Gm is 4.56 pS at ss_cold to 11.6 pS at ff_hot,
+which puts the high-pass corner at 0.18 to 0.46 Hz. The figures at the
+crossings, with the commit of each run, are in `doc/crossings.rst`.
 
 The drawn cells pass DRC and LVS, and each is judged on figures that its
-extraction moves. The following table gives their rows at the four corners.
+extraction moves. The following table gives their rows at the four corners,
+from the same run.
 
 | Cell | Row | Limit | Figure |
 |---|---|---|---|
@@ -119,15 +119,15 @@ The make targets are given in the following table.
 | `make gmid` | Writes the gm/ID tables to `build/gmid/`. |
 | `make netlists` | Types out `analog/cap_array.sp` from its script in `scripts/`. |
 
-The run of `.ci/run` on a clean clone of commit bfc09c0 on 2026-12-26,
-with an empty HOME, gives the figures of the results table. It took 57.6
-minutes and 402 CPU-minutes (user plus sys) on 8 cores, against the 30
-minutes and 200 CPU-minutes aimed at, and each of the eight tone runs took
-about 16 minutes of it. The clean-clone runs before the second stage's
-driver strings were mended took 26.8 minutes and 186.4 CPU-minutes
-(4b08b4d), 29.3 minutes and 204.8 CPU-minutes (1da0445) and 27.7 minutes
-and 193.3 CPU-minutes (110a188). Whether the mend or the machine doubled
-the time has not been measured.
+The run of `.ci/run` on a clean clone of commit ffaa03f on 2026-12-27,
+with an empty HOME, took 33.5 minutes and 231.7 CPU-minutes (user plus
+sys) on 8 cores, against the 30 minutes and 200 CPU-minutes aimed at. Each
+of the eight tone runs took about 8.5 minutes of it, and the 24 mismatch
+samples 2.5 to 3.9 minutes each. The same netlists took 57.6 minutes and
+402 CPU-minutes in the run of bfc09c0 on 2026-12-26, so the machine's
+speed moves the time by nearly a factor of two. The runs before the
+second stage's driver strings were mended took 26.8 to 29.3 minutes and
+186.4 to 204.8 CPU-minutes.
 
 ## 4 Tools
 
