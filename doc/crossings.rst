@@ -267,7 +267,8 @@ The following cases miss a row at the crossings, and each is listed in
   The servo's rework is listed as ``design:servo_rework``.
 - THD fails at ff_wcs at -50 and +50 mV of electrode offset, and the
   output drifts by about 10 mV over the window there
-  (``design:thd_ff_wcs``).
+  (``design:thd_ff_wcs``). ``tone`` presets the servo's integrating nodes
+  157 mV above their level at ff_wcs, and they settle through the window.
 - One of the 24 mismatch samples at ff_hot stops in the simulator at the
   first CLK edge (``design:mismatch_ff_hot_stop``).
 - ``loop`` printed a phase margin of 449.16 deg at ss_bcs before its

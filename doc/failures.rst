@@ -829,7 +829,9 @@ run (bench and corner) that showed them, of 2026-12-25 and 2026-12-26.
 
 The rows below were found when ``tone`` was run at the crossings of 1.08 to
 1.32 V and 0 to 70 C. Figures name the ``signoff sim`` run (bench and
-corner) that showed them, of 2026-12-26.
+corner) that showed them, of 2026-12-26 and 2026-12-27. Runs with a
+changed preset or extra saved nodes were made on copies of the testbench,
+which are not kept.
 
 .. list-table::
    :header-rows: 1
@@ -867,9 +869,14 @@ corner) that showed them, of 2026-12-26.
        output drift of about 2 mV over the window. It reads the same at
        1.32 V, where the outputs stay far from the drivers' knee
        (tt_hot_high -62.1 and -63.7 dB before the mend, ff_hot -63.5 and
-       -64.6 dB after).
-     - Open. It is not the second stage's. At tt_hot_low the THD row holds
-       by 0.6 dB.
+       -64.6 dB after). At ff_hot and ff_hot_low it is the preset of the
+       servo's integrating nodes above vx, as at ff_wcs (next row but one):
+       with X preset at 0.287 V, ff_hot reads -79.70 and -84.63 dB and
+       drifts by -0.25 and 0.25 mV, and with X at 0.2825 V ff_hot_low
+       reads -76.73 and -76.59 dB.
+     - Open, with the preset of the ff_wcs row. It is not the second
+       stage's. The amplifier's own vx at tt_hot_low and tt_hot_high has
+       not been read.
    * - loop
      - At ss_bcs Newton fails, and ngspice's own short transient left the
        output common mode 20.1 mV low with the mended stage 2 (15.1 mV
@@ -883,13 +890,30 @@ corner) that showed them, of 2026-12-26.
        after, against a 3 minute time-out, which is now 6 minutes.
    * - tone
      - THD reads -47.95 and -48.16 dB at ff_wcs, and the output drifts by
-       -10.5 and 10.4 mV over the window. The run before the stage-2 mend
-       read -48.04 and -48.27 dB and the same drift. The harmonics fall as
-       1/k (-48.9, -55.3, -59.6 and -63.0 dB for the second to fifth at
-       -50 mV), as from an output that still settles through the window
-       after the linear drift is fitted out, so the preset is not the
-       settled state there.
-     - Open, listed as ``design:thd_ff_wcs``.
+       -10.5 and 10.4 mV over the window, the same before the stage-2 mend.
+       The saved nodes of the -50 mV run show GP - GN, X1P - X1N and
+       X2P - X2N without drift, while iop - ion falls from 510.9 to
+       507.4 mV, 0.85 mV of it inside the window, and Cdsl/Cfb of 10 puts
+       that on the output as a decaying drift whose harmonics fall as 1/k.
+       Presetting iop, ion, SOP and SON at their settled levels alone read
+       -46.74 and -47.00 dB. Its saved vx falls from 0.365 V in the
+       operating point to 0.233 V by 0.5 ms, and the integrating nodes,
+       preset at 0.39 V, fall with it and move iop and ion through Cint.
+       Presetting the integrating nodes at 0.234 V alone read -69.70 and
+       -75.82 dB, with a drift of -0.39 and 0.30 mV and vx steady. The
+       sinks on the
+       integrating nodes pull them down to vx, and only the ladder's pA
+       pulls them up, so a preset above vx settles through the window and
+       one below it holds. At tt_cold_high the amplifier's vx is 0.426 V
+       and X holds 46 mV under it. A preset at each crossing's vx from an
+       operating point of the bias and servo alone helped the fast
+       crossings (ff_hot_low -76.7 and -76.6 dB) but read 0.486 V at
+       tt_cold_high, above the amplifier's own 0.426 V, and THD fell to
+       -57.2 and -57.5 dB there, and to -53.7 and -54.1 dB at ss_hot_high.
+     - Open, listed as ``design:thd_ff_wcs``. The preset must put the
+       integrating nodes at or below the amplifier's own vx at every corner
+       and crossing. At ff_hot this moves the THD row of the locked
+       corners, so it waits for its own CI run.
    * - mismatch
      - Sample 6 of the 24 at ff_hot stopped with "timestep too small" at
        2.508 us, at the first CLK edge, with the mended stage 2. Before
