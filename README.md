@@ -119,17 +119,17 @@ The make targets are given in the following table.
 | `make gmid` | Writes the gm/ID tables to `build/gmid/`. |
 | `make netlists` | Types out `analog/cap_array.sp` from its script in `scripts/`. |
 
-The run of `.ci/run` on a clean clone of commit ffaa03f on 2026-12-27,
-with an empty HOME, took 33.5 minutes and 231.7 CPU-minutes (user plus
-sys) on 8 cores, against the 30 minutes and 200 CPU-minutes aimed at, and
-the same run of dd9a673, whose later changes are text alone, took 34.5
-minutes and 241.9 CPU-minutes with the same figures. Each
-of the eight tone runs took about 8.5 minutes of it, and the 24 mismatch
-samples 2.5 to 3.9 minutes each. The same netlists took 57.6 minutes and
-402 CPU-minutes in the run of bfc09c0 on 2026-12-26, so the machine's
-speed moves the time by nearly a factor of two. The runs before the
-second stage's driver strings were mended took 26.8 to 29.3 minutes and
-186.4 to 204.8 CPU-minutes.
+The run of `.ci/run` on a clean clone of commit ffaa03f on 2026-12-27, with
+an empty HOME, took 33.5 minutes and 231.7 CPU-minutes (user plus sys) on 8
+cores, against the 30 minutes and 200 CPU-minutes aimed at, and the same
+run of dd9a673, whose later changes are text alone, took 34.5 minutes and
+241.9 CPU-minutes with the same figures. In the run of ffaa03f each of the
+eight tone runs took about 8.5 minutes, and each of the 24 mismatch samples
+2.5 to 3.9 minutes. The same netlists took 57.6 minutes and 402 CPU-minutes
+in the run of bfc09c0 on 2026-12-26, so the machine's speed moves the time
+by nearly a factor of two. The runs before the second stage's driver
+strings were mended took 26.8 to 29.3 minutes and 186.4 to 204.8 CPU-
+minutes.
 
 ## 4 Tools
 
