@@ -916,10 +916,15 @@ which are not kept.
        corners, so it waits for its own CI run.
    * - mismatch
      - Sample 6 of the 24 at ff_hot stopped with "timestep too small" at
-       2.508 us, at the first CLK edge, with the mended stage 2. Before
-       the mend all 24 ran. The 24 samples at tt all run with the mend.
-     - Open, listed as ``design:mismatch_ff_hot_stop``. It is the NaN
-       restart of the stepped-edge row of section 2.
+       2.508 us, at the first CLK edge, with the mended stage 2, and again
+       on 2026-12-27. Before the mend all 24 ran. The 24 samples at tt all
+       run with the mend. A copy of sample 6 that saved every node and
+       took steps of at most 1 ns ran past 3 us. In it, 0.5 ns after the
+       CLK edge, RSTD and node a of the hold flop rose to 1.485 V, 0.165 V
+       above VDD, while RSTD1 began to rise.
+     - Open, listed as ``design:mismatch_ff_hot_stop``. Whether the NaN
+       restart of the stepped-edge row of section 2 stops the run with its
+       own step has not been read.
    * - tone at the crossings
      - With 14 runs sharing 8 cores, ``tone`` did not finish within its
        25 minute time-out at ff_wcs, ss_cold_high and tt_cold_low, and at
